@@ -1,0 +1,46 @@
+# LNA IP: simulation, tests and sign-off
+
+CONFIG  := signoff/lna.toml
+BENCHES := sparam noise iip3 psrr func bias nfcheck op
+CORNERS := tt ss_cold ss_hot ff_cold
+BENCH   ?= func
+CORNER  ?= tt
+
+.PHONY: sim test signoff check setup record
+
+# one bench at one corner, as while designing
+sim:
+	@case " $(BENCHES) " in *" $(BENCH) "*) ;; \
+	  *) echo "unknown bench '$(BENCH)'; choose one of: $(BENCHES)" >&2; exit 2;; esac
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown corner '$(CORNER)'; choose one of: $(CORNERS)" >&2; exit 2;; esac
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Tcl measurement code
+test:
+	tclsh tests/all.tcl
+
+# every row at every corner, with mismatch
+signoff:
+	signoff run $(CONFIG)
+
+# the test command of CI: suites first, then the whole sign-off
+check:
+	tools/check.sh
+
+setup:
+	tools/setup.sh
+
+# Copies the figures of a whole run and the operating point at every corner
+# into runs/, where the documents cite them. CI does not record.
+record:
+	signoff run $(CONFIG) || true
+	mkdir -p runs/signoff runs/op
+	cp build/signoff/lna/spec/table.md build/signoff/lna/spec/values.csv runs/signoff/
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) op --corner $$corner >/dev/null && \
+	  grep -E '^(dc|device|node) ' build/signoff/lna.sim.op/spec/op/$$corner/run.log > runs/op/$$corner.txt || exit 1; \
+	done
+	mkdir -p runs/nfcheck
+	signoff sim $(CONFIG) nfcheck --corner tt >/dev/null
+	grep -E ' = ' build/signoff/lna.sim.nfcheck/spec/nfcheck/tt/command.log > runs/nfcheck/tt.txt

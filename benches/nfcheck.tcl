@@ -1,0 +1,333 @@
+#!/usr/bin/env tclsh
+# nfcheck: .noise at 2 GHz, device by device, against the closed-form noise factor
+
+set root [pwd]
+source [file join $root tools spiceout.tcl]
+source [file join $root tools nfclosed.tcl]
+
+set frequency 2.0e9
+set sourceOhm 50.0
+set loadOhm 50.0
+set referenceKelvin 290.0
+set boltzmann 1.380649e-23
+
+# Instances of lna_core by group. A group also takes repeated instances
+# named NAME_SUFFIX (xmb_a, xmb_b), which are in parallel.
+set mosGroups {m1 xm1 mf xmf m2 xm2 m2c xm2c m3 xm3 mp xmp mb xmb}
+set resistorGroups {rf xrf rd xrd rsf xrsf rs3 xrs3 rd3 xrd3 rsb xrsb
+    rb1 xrb1 rbf xrbf rb3 xrb3 rbb xrbb rpp xrpp}
+set reportGroups {l1 rf m1 rd mf rsf m2 m2c m3 rs3 rd3 mp mb rsb rbias}
+
+proc environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+# Netlist instances
+#
+# Returns the instances of one subcircuit as a list of name, kind and model
+# (kind is the element letter). Continuation lines are joined first.
+proc subckt_instances {text subckt} {
+    set lines {}
+    foreach line [split [string tolower $text] \n] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set inside 0
+    set found 0
+    set instances {}
+    foreach line $lines {
+        regsub {\s*[;$].*} $line {} line
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $subckt}]
+            incr found $inside
+            continue
+        }
+        if {[lindex $words 0] eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [string index $line 0] eq "."} {
+            continue
+        }
+        set name [lindex $words 0]
+        set model ""
+        if {[string index $name 0] eq "x"} {
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                set model $word
+            }
+        }
+        lappend instances $name [string index $name 0] $model
+    }
+    if {$found != 1} {
+        error "subcircuit $subckt found $found times in the netlist"
+    }
+    return $instances
+}
+
+proc group_members {instances key} {
+    set members {}
+    foreach {name kind model} $instances {
+        if {$name eq $key || [string match "${key}_*" $name]} {
+            lappend members $name $model
+        }
+    }
+    return $members
+}
+
+proc mos_inner {model} {
+    switch -- $model {
+        sg13_lv_nmos { return nsg13_lv_nmos }
+        sg13_lv_pmos { return nsg13_lv_pmos }
+    }
+    error "not a kit MOS model: $model"
+}
+
+proc resistor_vector {path kind model} {
+    if {$kind eq "r"} {
+        return "@r.$path\[resistance\]"
+    }
+    if {$model in {rppd rsil rhigh}} {
+        return "@n.$path.nr1\[r_dc\]"
+    }
+    error "not a resistor: $path ($model)"
+}
+
+proc main {} {
+    global root frequency sourceOhm loadOhm referenceKelvin boltzmann
+    global mosGroups resistorGroups reportGroups
+
+    set runDir [environment SIGNOFF_DIR]
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+    set celsius [environment SIGNOFF_TEMP]
+    if {![string is double -strict $celsius]} {
+        error "SIGNOFF_TEMP is not a number: $celsius"
+    }
+    set top [file join $root spice lna_top.spice]
+    spiceout::read_text $top
+    spiceout::read_text $header
+    set netlistText [spiceout::read_text $netlist]
+    set kelvin [expr {$celsius + 273.15}]
+
+    # devices of the closed form
+    set core [subckt_instances $netlistText lna_core]
+    set match [subckt_instances $netlistText lna_match]
+    set printLines {}
+    set coreGroup [dict create]
+    foreach {group key} $mosGroups {
+        set members [group_members $core $key]
+        if {[llength $members] == 0} {
+            error "lna_core has no $key"
+        }
+        foreach {name model} $members {
+            set vectors {}
+            foreach field $nfclosed::mosFields {
+                lappend vectors "@n.xtop.xcore.$name.[mos_inner $model]\[$field\]"
+            }
+            lappend printLines "print [join $vectors]"
+            dict set coreGroup $name $group
+        }
+    }
+    foreach {group key} $resistorGroups {
+        set members [group_members $core $key]
+        if {[llength $members] == 0} {
+            error "lna_core has no $key"
+        }
+        foreach {name model} $members {
+            lappend printLines "print [resistor_vector xtop.xcore.$name x $model]"
+            dict set coreGroup $name [expr {$group in {rb1 rbf rb3 rbb rpp} ? "rbias" : $group}]
+        }
+    }
+
+    # L1 loss: every resistor of lna_match is taken as in series with L1
+    set matchResistors {}
+    set lossInstances {}
+    foreach {name kind model} $match {
+        if {$kind eq "r" || $model in {rppd rsil rhigh}} {
+            set vector [resistor_vector xtop.xmatch.$name $kind $model]
+            lappend matchResistors $vector
+            lappend lossInstances $name
+            lappend printLines "print $vector"
+        }
+    }
+
+    # deck
+    set deck [file join $runDir nfcheck.sp]
+    set log [file join $runDir nfcheck.log]
+    set channel [open $deck w]
+    puts $channel "* nfcheck: .noise at 2 GHz with the operating point of every device"
+    puts $channel ".include $header"
+    puts $channel ".include $netlist"
+    puts $channel ".include $top"
+    puts $channel ""
+    puts $channel "* The source resistor sits at 290 K through dtemp, because ngspice 45"
+    puts $channel "* adds an instance temp= to the circuit temperature as if it were dtemp."
+    puts $channel [format "rsource src rfin %g dtemp=%.6g" $sourceOhm [expr {$referenceKelvin - $kelvin}]]
+    puts $channel "vsource src 0 dc 0 ac 1"
+    puts $channel "xtop rfin rfout trim1 trim0 vdd 0 lna_top"
+    puts $channel "rload rfout 0 $loadOhm"
+    puts $channel ""
+    puts $channel "* trim code 10"
+    puts $channel "rtrim1 trim1 vdd 10k"
+    puts $channel "rtrim0 trim0 0 10k"
+    puts $channel "vdd vdd 0 {vdd}"
+    puts $channel ""
+    puts $channel "* KLU breaks .noise, so the sparse solver is named"
+    puts $channel ".options sparse"
+    puts $channel ".control"
+    puts $channel "set num_threads=1"
+    puts $channel "op"
+    puts $channel [join $printLines \n]
+    puts $channel "noise v(rfout) vsource lin 1 $frequency $frequency 1"
+    puts $channel "setplot noise1"
+    puts $channel "print all"
+    puts $channel ".endc"
+    puts $channel ".end"
+    close $channel
+
+    # run
+    set here [pwd]
+    cd $runDir
+    set failed [catch {exec ngspice -b -o $log $deck 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $deck (log in $log)"
+    }
+    set logText [spiceout::read_text $log]
+    foreach pattern {{*rror:*} {*singular matrix*} {*no such vector*}} {
+        if {[string match -nocase $pattern $logText]} {
+            error "ngspice reported an error in $log"
+        }
+    }
+
+    # operating point
+    set fields [spiceout::op_fields $log]
+    set params [dict create rs $sourceOhm rl $loadOhm temp $kelvin frequency $frequency]
+    foreach {group key} $mosGroups {
+        set merged [dict create gm 0.0 gds 0.0 gmb 0.0 sid 0.0 sfl 0.0 rg 0.0]
+        set rgNoise 0.0
+        foreach {name model} [group_members $core $key] {
+            set device "n.xtop.xcore.$name.[mos_inner $model]"
+            foreach field $nfclosed::mosFields {
+                set op($field) [spiceout::op_value $fields $device $field]
+            }
+            foreach field {gm gds gmb sid sfl} {
+                dict set merged $field [expr {[dict get $merged $field] + $op($field)}]
+            }
+            set rgNoise [expr {$rgNoise + $op(rg) * $op(gm) ** 2}]
+        }
+        # parallel copies: one gate resistance that gives the same noise
+        dict set merged rg [expr {$rgNoise / [dict get $merged gm] ** 2}]
+        dict set params $group $merged
+    }
+    foreach {group key} $resistorGroups {
+        set conductance 0.0
+        foreach {name model} [group_members $core $key] {
+            set ohm [spiceout::log_value $log [resistor_vector xtop.xcore.$name x $model]]
+            set conductance [expr {$conductance + 1.0 / $ohm}]
+        }
+        dict set params $group [expr {1.0 / $conductance}]
+    }
+    set seriesLoss 0.0
+    foreach vector $matchResistors {
+        set seriesLoss [expr {$seriesLoss + [spiceout::log_value $log $vector]}]
+    }
+    dict set params ri $seriesLoss
+
+    # simulated contributions
+    set listing [spiceout::noise_listing $log]
+    if {[dict get $listing frequency] != $frequency} {
+        error "noise listing is at [dict get $listing frequency] Hz"
+    }
+    set devices [dict get $listing devices]
+    foreach name {rsource rload} {
+        if {![dict exists $devices $name]} {
+            error "no onoise_$name in the noise listing"
+        }
+    }
+    set total [dict get $listing spectrum]
+    set inputLog [spiceout::log_value $log inoise_spectrum]
+    set sourceNoise [dict get $devices rsource]
+    set sourceKelvin [expr {($sourceNoise * $inputLog / $total) ** 2 / (4.0 * $boltzmann * $sourceOhm)}]
+    if {abs($sourceKelvin - $referenceKelvin) > 0.5} {
+        error "the source resistor is at $sourceKelvin K, not $referenceKelvin K"
+    }
+    set reference [expr {$sourceNoise ** 2 * $referenceKelvin / $sourceKelvin}]
+
+    set simulated [dict create]
+    foreach group [concat $reportGroups rest load] {
+        dict set simulated $group 0.0
+    }
+    set sumSquares 0.0
+    dict for {name noise} $devices {
+        set sumSquares [expr {$sumSquares + $noise ** 2}]
+        if {$name eq "rsource"} {
+            continue
+        }
+        if {$name eq "rload"} {
+            set group load
+        } elseif {[regexp {^[nr]\.xtop\.xmatch\.([^.]+)} $name -> instance]
+                && $instance in $lossInstances} {
+            set group l1
+        } elseif {[regexp {^[nr]\.xtop\.xcore\.([^.]+)} $name -> instance]
+                && [dict exists $coreGroup $instance]} {
+            set group [dict get $coreGroup $instance]
+        } else {
+            set group rest
+        }
+        dict set simulated $group [expr {[dict get $simulated $group] + $noise ** 2 / $reference}]
+    }
+    if {abs(sqrt($sumSquares) - $total) > 0.01 * $total} {
+        error "device noise ([expr {sqrt($sumSquares)}]) does not add up to onoise_spectrum ($total)"
+    }
+
+    set factorSim [expr {($total ** 2 - [dict get $devices rload] ** 2
+        - $sourceNoise ** 2) / $reference + $referenceKelvin / $sourceKelvin}]
+    set nfSim [expr {10.0 * log10($factorSim)}]
+
+    # closed form
+    set budget [nfclosed::budget $params]
+    set nfClosed [dict get $budget nf_db]
+    set terms [dict get $budget terms]
+
+    puts [format "nf_sim_db = %.4f" $nfSim]
+    puts [format "nf_closed_db = %.4f" $nfClosed]
+    puts [format "nf_error_db = %.4f" [expr {abs($nfSim - $nfClosed)}]]
+    foreach group $reportGroups {
+        puts [format "%s_sim = %.4f" $group [dict get $simulated $group]]
+        puts [format "%s_closed = %.4f" $group [dict get $terms $group]]
+    }
+    # The bias block, filter resistors and capacitor losses are taken as
+    # silent in the closed form, because the RC lines filter them at 2 GHz.
+    puts [format "rest_sim = %.4f" [dict get $simulated rest]]
+    puts [format "load_sim = %.4f" [dict get $simulated load]]
+    puts [format "load_closed = %.4f" [dict get $terms load]]
+    puts [format "source_temp_k = %.3f" $sourceKelvin]
+    puts [format "rin_closed_ohm = %.3f" [dict get $budget rin]]
+    puts [format "gain_sim_db = %.3f" [expr {20.0 * log10(2.0 * $total / $inputLog)}]]
+    puts [format "gain_closed_db = %.3f" [expr {20.0 * log10(2.0 * abs([dict get $budget gain]))}]]
+    puts [format "gm3e_closed_ms = %.3f" [expr {1e3 * [dict get $budget gm3e]}]]
+    dict for {device value} [dict get $budget gamma] {
+        puts [format "gamma_%s = %.4f" $device $value]
+    }
+}
+
+if {[catch {main} message]} {
+    puts stderr "nfcheck: $message"
+    exit 1
+}
