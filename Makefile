@@ -26,7 +26,7 @@ signoff:
 
 # the test command of CI: suites first, then the whole sign-off
 check:
-	tools/check.sh
+	tclsh tools/check.tcl
 
 setup:
 	tools/setup.sh

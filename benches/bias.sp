@@ -1,4 +1,4 @@
-* bias: reference current per trim code, start-up leg and slow-ramp start
+LNA bias reference: Iref per trim code, start-up leg and slow-ramp start
 
 .include spice/lna_top.spice
 

@@ -76,14 +76,16 @@ XMAUX vb_aux vb_aux aux_sink vss sg13_lv_nmos w=4u l=0.13u ng=2
 XRAUX aux_sink vss vss rppd w=1u l=24.5u b=0
 
 * vb_cas: one M2c finger on a 0.3 V drop (6 kohm), 50 uA
-* M2c runs at 75 uA a finger, so d2 sits near 0.25 V at tt and M2 stays saturated.
+* M2c runs at about 60 uA a finger, so d2 sits near 0.25 V at tt and M2 stays saturated.
 XMPCAS vb_cas pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8
 XMCAS vb_cas vb_cas cas_drop vss sg13_lv_nmos w=2u l=0.13u ng=1
 XRCAS cas_drop vss vss rppd w=1u l=22.95u b=0
 
 * vb_buf: MB copy and 65 x RsB (1950 ohm), 200 uA
 * Half the current is Iref and half is four times the Vgs/R current. Their
-* tempcos cancel to within 10 percent from -40 to 125 C at each process corner.
+* tempcos cancel to within 10 percent from -40 to 125 C at each process corner,
+* as long as the leg's PMOS pair stays saturated. At the slow corners the MB
+* line is too high for that, and the leg runs short.
 XMPBUF1 vb_buf pgate vdd vdd sg13_lv_pmos w=160u l=2u ng=16
 XMPBUF2 vb_buf vt_mirror vdd vdd sg13_lv_pmos w=80u l=2u ng=8
 XMBUF vb_buf vb_buf buf_sink vss sg13_lv_nmos w=4u l=0.13u ng=2

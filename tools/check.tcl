@@ -1,0 +1,61 @@
+#!/usr/bin/env tclsh
+# Runs the tcltest suites and the whole sign-off, and closes with one count.
+# The sign-off counts as one passed check for SIGNOFF PASS or SIGNOFF OPEN
+# (every miss on signoff/pending) with exit status 0, else as one failed check.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+file mkdir build
+
+# Runs a command, echoing its output as it comes, and returns {status output}.
+proc run_logged {command logFile} {
+    set log [open $logFile w]
+    set pipe [open "|$command 2>@1" r]
+    fconfigure $pipe -buffering line
+    set text ""
+    while {[gets $pipe line] >= 0} {
+        puts $line
+        puts $log $line
+        append text $line \n
+    }
+    set status 0
+    if {[catch {close $pipe} message options]} {
+        set code [lindex [dict get $options -errorcode] 0]
+        set status [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : 1}]
+    }
+    close $log
+    return [list $status $text]
+}
+
+# tcltest suites
+lassign [run_logged [list [info nameofexecutable] tests/all.tcl] build/tests.log] testStatus testText
+set passed 0
+set failed 1
+foreach line [split $testText \n] {
+    regexp {^(\d+) passed, (\d+) failed$} $line -> passed failed
+}
+if {$testStatus != 0 && $failed == 0} {
+    set failed 1
+}
+
+# whole sign-off
+lassign [run_logged {signoff run signoff/lna.toml} build/signoff.log] signoffStatus signoffText
+set verdict [lindex [split [string trimright $signoffText \n] \n] end]
+puts ""
+puts "pending list (signoff/pending):"
+set pending [open signoff/pending r]
+foreach line [split [read $pending] \n] {
+    if {[string trim $line] ne "" && ![string match "#*" [string trimleft $line]]} {
+        puts "  $line"
+    }
+}
+close $pending
+puts ""
+if {$signoffStatus == 0 && [regexp {^SIGNOFF (PASS|OPEN)\y} $verdict]} {
+    incr passed
+} else {
+    incr failed
+}
+puts "sign-off verdict: $verdict"
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
