@@ -25,7 +25,7 @@ rpace pace 0 1k
 
 .control
 option method=gear
-save v(rfout) i(vsup) v(vdd) v(src) v(xtop.xcore.vbf_fb) v(xtop.xcore.vbf_buf) @n.xtop.xbias.xmref.nsg13_lv_nmos[ids]
+save v(rfout) i(vsup) v(vdd) v(src) v(xtop.xcore.vbf_fb) v(xtop.xcore.vbf_aux) v(xtop.xcore.vbf_buf) @n.xtop.xbias.xmref.nsg13_lv_nmos[ids]
 
 * start-up, idle window from 10 to 12 us, tone from 12 us; the step is left
 * to the error control throughout
@@ -42,8 +42,10 @@ meas tran iref_a find @n.xtop.xbias.xmref.nsg13_lv_nmos[ids] at=12u
 let iref_ua = iref_a*1e6
 meas tran vdd_final find v(vdd) at=12u
 meas tran fb_line find v(xtop.xcore.vbf_fb) at=12u
+meas tran aux_line find v(xtop.xcore.vbf_aux) at=12u
 meas tran buf_line find v(xtop.xcore.vbf_buf) at=12u
 let fb_headroom_mv = (vdd_final - fb_line)*1e3
+let aux_headroom_mv = (vdd_final - aux_line)*1e3
 let buf_headroom_mv = (vdd_final - buf_line)*1e3
 
 * settle: last time before the tone that the supply current is more than 5 percent off
@@ -56,7 +58,7 @@ let settle_us = (vecmax(time*off) - t90)*1e6
 meas tran vout_pp pp v(rfout) from=12.006u to=12.01u
 meas tran vsrc_pp pp v(src) from=12.006u to=12.01u
 let gain_db = db(2*vout_pp/vsrc_pp)
-print power_mw iref_ua settle_us gain_db fb_headroom_mv buf_headroom_mv
+print power_mw iref_ua settle_us gain_db fb_headroom_mv aux_headroom_mv buf_headroom_mv
 
 * short run from the operating point with the kick and a 5 ps step, so that
 * an RF oscillation cannot hide behind long steps in the idle window
@@ -65,8 +67,12 @@ alter @vsup[pwl] = [ 0 $supply 1 $supply ]
 tran 5p 50n 0 5p
 meas tran vdd_kick find v(vdd) at=0
 meas tran iref_kick find @n.xtop.xbias.xmref.nsg13_lv_nmos[ids] at=0
+meas tran kick_response pp v(rfout) from=0.9n to=5n
 meas tran quiet_kick pp v(rfout) from=30n to=50n
+let kick_response_mv = kick_response*1e3
+let quiet_kick_mv = quiet_kick*1e3
 let quiet_mv = max(tran1.quiet_idle, quiet_kick)*1e3
-print quiet_mv
+* kick_response_mv shows that the kick reached the output at all
+print kick_response_mv quiet_kick_mv quiet_mv
 .endc
 .end

@@ -159,7 +159,9 @@ Second review
      - A second transient in ``func`` from the operating point, with a 1 mV,
        20 ps kick and a 5 ps step for 50 ns. quiet_mv is the greater of the
        two windows.
-     - ``func`` at every corner: output_quiet 2.1 uV worst (ss_cold)
+     - ``func`` at every corner: output_quiet 2.1 uV worst (ss_cold); the
+       kicked run alone, quiet_after_kick, 5.5 nV worst (ss_cold), after a
+       0.23 mV response at the output at tt
      - holds
    * - 3
      - s and y carry about twice their budgeted capacitance, so s pole is near

@@ -32,39 +32,40 @@ The trim pins are static CMOS levels. Code `10` (trim1 high, trim0 low) is the m
 
 All figures are from the schematic netlists (no layout yet), at mid code, from the whole sign-off run recorded in `runs/signoff` (`make record`). Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 125 C, wcs) and ff_cold (1.32 V, -40 C, bcs). Mismatch rows take 30 fixed-seed samples at tt.
 
-| Figure | Limit | tt | Worst (corner) | Status |
-|---|---|---|---|---|
-| S21, 0.6 to 5 GHz | at least 10 dB | 5.72 dB | 2.65 dB (ss_hot) | missed |
-| NF, 1 to 5 GHz, 290 K source | at most 5.0 dB | 6.05 dB | 7.44 dB (ss_hot) | missed |
-| S11, 0.6 to 5 GHz | at most -8 dB | -9.82 dB | -8.46 dB (ss_hot) | met |
-| IIP3, 2.0 and 2.1 GHz at -30 dBm | at least -10 dBm | -7.43 dBm | -8.98 dBm (ss_cold) | met |
-| Supply rejection, 20 to 500 MHz | at least 10 dB | 26.3 dB | 24.1 dB (ss_cold) | met |
-| Power, idle, mid code | at most 30 mW (tt) | 27.6 mW | | met |
-| S21, 0.6 to 6 GHz (stretch) | at least 10 dB | 3.61 dB | 0.64 dB (ss_hot) | missed |
-| IIP3 (stretch) | at least -5 dBm (tt) | -7.43 dBm | | missed |
-| Rollett K, 10 MHz to 20 GHz | above 1 | 137 | 84 (ss_hot) | met |
-| Rollett delta, 10 MHz to 20 GHz | below 1 | 0.996 | 0.997 (ff_cold) | met |
-| Iref after a supply ramp | at least 50 uA | 100.2 uA | 63.7 uA (ss_cold) | met |
-| Start-up time | at most 10 us | 4.9 us | 6.7 us (ss_cold) | met |
-| Gain of a 2 GHz tone, whole circuit from a ramp | at least 10 dB (tt) | 11.64 dB | | met |
-| The same at every corner | at least 10 dB | 11.64 dB | 8.59 dB (ss_hot) | missed |
-| Output quiet after start-up and after a kick | at most 2 mV | 0.9 uV | 2.1 uV (ss_cold) | met |
-| NF over 30 mismatch samples | at most 5.0 dB | | 6.11 dB | missed |
-| S21 over 30 mismatch samples | at least 10 dB | | 5.36 dB | missed |
-| NF at 2 GHz, .noise against the closed form | at most 1.0 dB (tt) | 0.12 dB | | met |
-| Model S21 at 2 GHz against the transistors | at most 1.0 dB | | | not built |
+| Figure | Limit | tt | Worst (corner) | Source | Run | Status |
+|---|---|---|---|---|---|---|
+| S21, 0.6 to 5 GHz | at least 10 dB | 5.72 dB | 2.65 dB (ss_hot) | schematic | runs/signoff | missed |
+| NF, 1 to 5 GHz, 290 K source | at most 5.0 dB | 6.05 dB | 7.44 dB (ss_hot) | schematic | runs/signoff | missed |
+| S11, 0.6 to 5 GHz | at most -8 dB | -9.82 dB | -8.46 dB (ss_hot) | schematic | runs/signoff | met |
+| IIP3, 2.0 and 2.1 GHz at -30 dBm | at least -10 dBm | -7.43 dBm | -8.98 dBm (ss_cold) | schematic | runs/signoff | met |
+| Supply rejection, 20 to 500 MHz | at least 10 dB | 26.3 dB | 24.1 dB (ss_cold) | schematic | runs/signoff | met |
+| Power, idle, mid code | at most 30 mW (tt) | 27.6 mW | | schematic | runs/signoff | met |
+| S21, 0.6 to 6 GHz (stretch) | at least 10 dB | 3.61 dB | 0.64 dB (ss_hot) | schematic | runs/signoff | missed |
+| IIP3 (stretch) | at least -5 dBm (tt) | -7.43 dBm | | schematic | runs/signoff | missed |
+| Rollett K, 10 MHz to 20 GHz | above 1 | 137 | 84 (ss_hot) | schematic | runs/signoff | met |
+| Rollett delta, 10 MHz to 20 GHz | below 1 | 0.996 | 0.997 (ff_cold) | schematic | runs/signoff | met |
+| Iref after a supply ramp | at least 50 uA | 100.2 uA | 63.7 uA (ss_cold) | schematic | runs/signoff | met |
+| Start-up time | at most 10 us | 4.9 us | 6.7 us (ss_cold) | schematic | runs/signoff | met |
+| Gain of a 2 GHz tone, whole circuit from a ramp | at least 10 dB (tt) | 11.64 dB | | schematic | runs/signoff | met |
+| The same at every corner | at least 10 dB | 11.64 dB | 8.59 dB (ss_hot) | schematic | runs/signoff | missed |
+| Output quiet after start-up and after a kick | at most 2 mV | 0.9 uV | 2.1 uV (ss_cold) | schematic | runs/signoff | met |
+| NF over 30 mismatch samples | at most 5.0 dB | | 6.11 dB | schematic | runs/signoff | missed |
+| S21 over 30 mismatch samples | at least 10 dB | | 5.36 dB | schematic | runs/signoff | missed |
+| NF at 2 GHz, .noise against the closed form | at most 1.0 dB (tt) | 0.12 dB | | schematic | runs/signoff | met |
+| Model S21 at 2 GHz against the transistors | at most 1.0 dB | | | | runs/signoff | not built |
 
 Rows of our own, on the same run:
 
-| Figure | Limit | Worst (corner) | Status |
-|---|---|---|---|
-| Least trim step | at least 5 % | 7.33 % (ff_cold) | met |
-| Greatest trim step | at most 15 % | 9.51 % (ss_hot) | met |
-| Start-up leg current after settling | at most 1 % of Iref | 2.6e-8 % (ss_hot) | met |
-| Iref after a 100 us ramp | at least 50 uA | 63.7 uA (ss_cold) | met |
-| M3's least current at the two-tone peak | at least 33 % of its mean | 80.7 % (ss_cold) | met |
-| Mf gate line below VDD, slow corners | at least 150 mV | 189 mV (ss_hot) | met |
-| MB gate line below VDD, slow corners | at least 150 mV | 83 mV (ss_cold) | missed |
+| Figure | Limit | Worst (corner) | Source | Run | Status |
+|---|---|---|---|---|---|
+| Least trim step | at least 5 % | 7.33 % (ff_cold) | schematic | runs/signoff | met |
+| Greatest trim step | at most 15 % | 9.51 % (ss_hot) | schematic | runs/signoff | met |
+| Start-up leg current after settling | at most 1 % of Iref | 2.6e-8 % (ss_hot) | schematic | runs/signoff | met |
+| Iref after a 100 us ramp | at least 50 uA | 63.7 uA (ss_cold) | schematic | runs/signoff | met |
+| Output 30 to 50 ns after a 1 mV kick | at most 2 mV | 5.5 nV (ss_cold) | schematic | runs/signoff | met |
+| M3's least current at the two-tone peak | at least 33 % of its mean | 80.7 % (ss_cold) | schematic | runs/signoff | met |
+| Mf gate line below VDD, slow corners | at least 150 mV | 189 mV (ss_hot) | schematic | runs/signoff | met |
+| MB gate line below VDD, slow corners | at least 150 mV | 83 mV (ss_cold) | schematic | runs/signoff | missed |
 
 The summing node limits the band: it carries 0.5 pF against 168 ohm, a pole at 1.9 GHz, so S21 falls from about 14 dB at 0.6 GHz to 5.7 dB at 5 GHz at tt. The noise figure is set by the PMOS load of that node and by M2, whose noise is not cancelled. `doc/budget.rst` has the operating point and the node table, and `doc/design_review.rst` the review findings and what covers each.
 

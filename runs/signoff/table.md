@@ -24,5 +24,6 @@
 | Start-up leg current after settling, share of Iref | at most 1 | 2.6266e-08 | % | ss_hot | 6.5512e-15 | 2.6266e-08 | met on the schematic |
 | Iref after a 100 us supply ramp, mid code | at least 50 | 63.675 | uA | ss_cold | 63.675 | 114.57 | met on the schematic |
 | M3's least drain current over the two-tone window, share of its mean (bias at least 1.5 times the peak signal current) | at least 33 | 80.684 | % | ss_cold | 80.684 | 88.906 | met on the schematic |
+| Output peak-to-peak 30 to 50 ns after a 1 mV input kick, from the operating point with a 5 ps step | at most 2 | 5.5444e-06 | mV | ss_cold | 9.9275e-07 | 5.5444e-06 | met on the schematic |
 | VDD less the filtered gate line of the feedback follower Mf | at least 150 | 188.81 | mV | ss_hot | 188.81 | 278 | met on the schematic |
 | VDD less the filtered gate line of the output follower MB | at least 150 | 83.054 | mV | ss_cold | 83.054 | 103.17 | missed on the schematic |
