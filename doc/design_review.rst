@@ -56,7 +56,9 @@ First review
      - Sink drops sized for ss_hot, lines at or below VDD - 0.15 V at the slow
        corners, and MB's leg fed by Iref summed with a Vgs/R current.
      - ``func`` at the slow corners: Mf line 189 mV below VDD (ss_hot, holds);
-       MB line 83 mV (ss_cold), and MB falls to 7.9 mA there (runs/op)
+       MB line 83 mV (ss_cold), and MB falls to 7.9 mA there (runs/op). A
+       less dense MB met the rule but put IIP3 at -10.4 dBm at ss_cold
+       (runs/attempts/mb-low-density)
      - open for MB
    * - R5
      - Cin of 10 pF and Cfb of 5 pF add -j26 and -j9 ohm at 0.6 GHz, and

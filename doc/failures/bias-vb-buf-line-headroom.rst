@@ -10,6 +10,12 @@ saturation, and MB carries 7.9 mA at ss_cold and 8.8 mA at ss_hot against
 
 This is open and listed (buf_line_headroom, 83 mV at ss_cold, runs/signoff).
 The line drops only if MB runs at a lower current density or RsB drops less
-voltage. A replica at 20 uA/um over 1000 ohm stayed 0.20 to 0.24 V below VDD at
-both slow corners in a scratch run, but halving MB's density doubles its width
-and its capacitance on the summing node, which already sets the bandwidth.
+voltage. One attempt is kept in runs/attempts/mb-low-density: a 3-finger
+replica over 1083 ohm puts MB at 33 uA/um (8.5 mA at tt) on 25 ohm, with M2,
+M3, Mp and the aux and cascode legs resized around it. The line then keeps
+162 mV at ss_cold and 191 mV at ss_hot, but MB has too little current for the
+two tones at ss_cold, where IIP3 falls to -10.4 dBm against the -10 dBm limit.
+Since IIP3 is a binding row of the specification, the design keeps the denser
+MB and this row stays open. Meeting both needs about 8 mA in MB at ss_cold
+below a 0.93 V line, so more MB width, and so more capacitance on the summing
+node, which already sets the bandwidth.

@@ -7,3 +7,4 @@ The files below are written by `make record` and cited by the documents. CI does
 | `signoff/` | `signoff run signoff/lna.toml` (its `spec/table.md` and `spec/values.csv`) | every row at every corner and mismatch sample, schematic netlists |
 | `op/` | the `op` bench, `signoff sim signoff/lna.toml op --corner CORNER` | DC levels, device operating points and the R, C and pole of nodes x, y, s and o at 2 GHz |
 | `nfcheck/` | the `nfcheck` bench at tt | NF at 2 GHz from .noise and from the closed form, with each device group's share of F - 1 |
+| `attempts/` | `signoff run signoff/lna.toml` on a copy with the attempt's patch applied (`patch -p1`) | design attempts that were not adopted, each a patch and the `spec/table.md` of its whole run |
