@@ -116,12 +116,36 @@ sum of the two Vdsat (s_headroom). The lines meet their rule with 19 and
 The replica legs mix 38 percent Iref with 62 percent of a Vgs/R current, so
 each leg holds 88 to 96 percent of its tt current at both slow corners. The
 core branches fall to 85.7 percent at ss_cold and 87.9 percent at ss_hot
-(branch_share, open). Two causes share the loss. The follower legs' PMOS
-copies have 0.17 V across them at ss_cold, and the M1 replica's drain sits at
-its gate while y falls, which costs M1 7.6 percent through DIBL. A bias that
-fixed both held every branch at 90 percent, but it put s 110 mV below
-saturation at ss MOS with bcs passives and 125 C (runs/attempts/
-bias-legs-tracking).
+(branch_share, open). Three causes share the loss.
+
+* Both currents follow the kit's resistors. Iref goes as 1/R^2 and Vgs/R as
+  1/R, and the slow corners carry wcs passives, 10 percent above typical
+  (rppd 286 against 260 ohm a square). From the leg currents at the slow
+  corners, Iref is at 64 and 115 percent of tt and the Vgs/R copy at 116 and
+  84 percent, so the best mix holds a leg near 95.5 percent at both; the
+  landed 38 percent is that mix.
+* The follower legs' vt_mirror copies have 0.16 to 0.17 V across them at
+  ss_cold against a Vdsat of 0.21 V, which costs their legs 4 points.
+* M1's Vds falls 0.08 to 0.11 V with the supply from tt to the slow corners,
+  while its replica's does not, which costs M1 7 points through DIBL.
+
+The second and third causes were each removed in a recorded attempt, and
+both together in a third, and each time a crossing with bcs passives broke, because the same 1/R that lowers the currents at wcs
+raises them at bcs: at ss MOS with bcs passives and 125 C, s sits only 3 mV
+above the two Vdsat of M2 and M2c, and at ss MOS with bcs passives and -40 C
+the Mf and MB lines sit 150.9 and 150.0 mV under VDD.
+
+======================== ==================== =====================================
+Attempt (runs/attempts/) Branch share, worst  What broke
+======================== ==================== =====================================
+bias-legs-tracking       90.4 % (MB)          s 110 mV below saturation, ss_bcs_hot
+replica-at-m2-drain      85.6 % (MB, ss_cold) s 59 mV below saturation, ss_bcs_hot
+follower-legs-saturated  87.1 % (M1, ss_cold) lines 131 and 130 mV, ss_bcs_cold
+======================== ==================== =====================================
+
+What the row needs is a bias that depends less on the resistor corner than
+1/R; none of the kit's resistors gives that alone (rsil moves 14 and rhigh
+25 percent at wcs). It was not tried.
 
 Noise at 2 GHz
 --------------

@@ -230,8 +230,9 @@ Third review: the first netlist and revision 2
      - ``func`` at the slow corners: M2 and M2c gm/gds 6.9 and 10.9, s 150 mV
        above their Vdsat (ss_hot); branch share 85.7 percent (ss_cold), 87.9
        percent (ss_hot)
-     - open: branch_share; the attempt that met it broke a crossing
-       (runs/attempts/bias-legs-tracking)
+     - open: branch_share, after three attempts; the one that met it broke a
+       crossing (runs/attempts/bias-legs-tracking, replica-at-m2-drain,
+       follower-legs-saturated)
    * - R14
      - ``nfcheck`` grouped devices by instance name, which extraction
        changes.

@@ -26,5 +26,11 @@ while y falls, which costs M1 7.6 percent through DIBL. Wider PMOS, a smaller
 Iref share in the follower legs and an M1 replica whose drain follows VDD
 together met the row, but they made the bias follow the passives' corner: at
 ss MOS with bcs passives and 125 C, M2 rose to 135 percent and s fell 110 mV
-below saturation (runs/attempts/bias-legs-tracking). That is not adopted, and
-the row stays open.
+below saturation (runs/attempts/bias-legs-tracking). A replica of M1 and M2
+under a cascode (runs/attempts/replica-at-m2-drain) moved M1 by under one
+point, and saturated follower copies alone (runs/attempts/follower-legs-
+saturated) lifted the followers to 88 to 89 percent but broke the line rule
+at ss MOS with bcs passives and -40 C. Every leg follows 1/R of the kit's
+resistors, 10 percent high at the wcs passives of the slow corners and 10
+percent low at the bcs passives of the crossings, and the bcs crossings are
+what cap the currents. None of the three is adopted, and the row stays open.

@@ -89,6 +89,8 @@ S21 at 5 GHz is the limit. Node s carries 0.33 pF against 131 ohm (pole 3.7 GHz,
 | Bypassed source resistor on M2 | -1.1 dB | no (runs/attempts/m2-source-degeneration) |
 | RF 300 ohm for a higher Rin and passive gain | +0.12 dB, S11 -7.4 dB at ss_hot | no (runs/attempts/input-ladder-rf300) |
 | Bias legs that hold every branch at 90 percent | 0 dB, s 110 mV below saturation at a crossing | no (runs/attempts/bias-legs-tracking) |
+| Replica of M1 and M2 under a cascode, drain at d | +0.04 dB; branch share 85.6 %, s 59 mV below saturation at a crossing | no (runs/attempts/replica-at-m2-drain) |
+| Follower legs' vt_mirror copies three times wide | +0.12 dB; branch share 87.1 %, lines 130 mV at a crossing | no (runs/attempts/follower-legs-saturated) |
 
 `doc/budget.rst` has the chain stage by stage, the node table, the noise shares at tt and 125 C and the headroom at 1.08 V, and `doc/design_review.rst` has the review findings and what covers each. The crossings of the ranges (ff at 125 C and 1.08 V, ss MOS with bcs passives, ff MOS with wcs passives) are run by `make crossings` and kept in `runs/crossings/`. The 2 GHz gain of the whole circuit misses there at the two hot, low-supply crossings (9.40 and 9.49 dB), as does the branch share at ff MOS with wcs passives. These are listed in `signoff/pending`.
 

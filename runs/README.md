@@ -9,4 +9,4 @@ The files below are written by `make record` and `make crossings`, or by hand ru
 | `probe/` | the `probe` bench, `signoff sim signoff/lna.toml probe --corner CORNER` | stage gains at 0.6, 2 and 5 GHz, alpha, gm2, gm3e, GBW_S and the R, C and pole of y and s at 5 GHz |
 | `nfcheck/` | the `nfcheck` bench at tt and ss_hot | NF at 2 GHz from .noise and from the closed form, with each device group's share of F - 1 |
 | `crossings/` | `make crossings` on `crossings/crossings.toml`, which adds the crossing corners to `signoff/lna.toml` | sparam, bias, iip3 and func at ff_hot_low, ss_bcs_hot, ss_bcs_cold and ff_wcs_cold, with every row met or missed there |
-| `attempts/` | `signoff sim` or `signoff run` with `make crossings` (`bias-legs-tracking`), or `signoff run` on the first netlist (`mb-low-density`, whose patch is against that netlist), on a copy with the attempt's patch applied (`patch -p1`) | design attempts that were not adopted, each a patch and a table of its figures at every corner; each table names the runs it comes from |
+| `attempts/` | `signoff sim` or `signoff run` with `make crossings` (`bias-legs-tracking`, `replica-at-m2-drain`, `follower-legs-saturated`), or `signoff run` on the first netlist (`mb-low-density`, whose patch is against that netlist), on a copy with the attempt's patch applied (`patch -p1`) | design attempts that were not adopted, each a patch and a table of its figures at every corner; each table names the runs it comes from |
