@@ -21,9 +21,11 @@ XCIN14 x in cap_cmim w=30u l=30u
 XCIN15 x in cap_cmim w=30u l=30u
 
 * input device M1
-* 70 x 2 um at 45 uA a finger (3.2 mA), the density of the vb_in replica
+* 70 x 2 um. The vb_in replica runs at 45 uA a finger with 0.61 V across it;
+* with 0.46 V across M1 DIBL leaves 41 uA a finger (2.9 mA) at tt (runs/op).
 XM1 y x vss vss sg13_lv_nmos w=140u l=0.13u ng=70
-* RD 257 ohm: A near 3.3, y at 0.4 V at ss_hot
+* RD 257 ohm: vY/vX 14.0 dB at 0.6 GHz at tt and 12.5 dB at ss_hot
+* (runs/probe), with y at 0.36 V at ss_hot (runs/op)
 XRD vdd y vss rppd w=4u l=3.692u b=0
 * gate bias, 30 kohm
 * With Cin and Cfb (31 pF) on x it is also the vb_in line filter (0.92 us).
@@ -46,7 +48,8 @@ XCY2 gf y cap_cmim w=20u l=20u
 XRBF vbf_fb gf vss rppd w=0.5u l=192.308u b=0
 * Rsf 292 ohm, 11 x 292 ohm in the replica
 XRSF f vss vss rppd w=4u l=4.222u b=0
-* RF 244 ohm, Rin near 75 ohm, S11 -10.9 dB at tt
+* RF 244 ohm sets Rin with Mf and Rsf: S11 -10.7 dB at tt, -8.7 dB at ss_hot
+* (runs/signoff)
 XRF f fb vss rppd w=2u l=1.615u b=0
 * Cfb 8 units (10.8 pF)
 XCFB1 fb x cap_cmim w=30u l=30u
@@ -75,6 +78,7 @@ XISO3 t3 vdd vss isolbox l=15.5u w=12.9u
 * C3 1.2 pF, more than ten times the gate of M3
 XC31 g3 y cap_cmim w=20u l=20u
 XC32 g3 y cap_cmim w=20u l=20u
+* 100 kohm, as on gf, for K near 10 MHz at ff_cold
 XRB3 vbf_aux g3 vss rppd w=0.5u l=192.308u b=0
 * Rs3 136 ohm, 25 x 136 ohm in the replica
 XRS3 t3 vss vss rppd w=4u l=1.831u b=0
