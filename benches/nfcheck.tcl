@@ -178,10 +178,14 @@ proc main {} {
             dict set params $group [mos_group $fields $entry]
             continue
         }
+        # segments of a chain add, chains in parallel add as conductance
         set conductance 0.0
-        foreach name [dict get $entry members] {
-            set ohm [spiceout::log_value $log [resistor_vector xtop.xcore.$name \
-                [dict get $entry kind] [dict get $entry model]]]
+        foreach chain [dict get $entry chains] {
+            set ohm 0.0
+            foreach name $chain {
+                set ohm [expr {$ohm + [spiceout::log_value $log [resistor_vector xtop.xcore.$name \
+                    [dict get $entry kind] [dict get $entry model]]]}]
+            }
             set conductance [expr {$conductance + 1.0 / $ohm}]
         }
         dict set params $group [expr {1.0 / $conductance}]

@@ -24,6 +24,7 @@ iprobe_o 0 xtop.xcore.o dc 0 ac 0
 op
 let power_mw = -i(vsup)*v(vdd)*1e3
 echo "dc power_mw $&power_mw vdd $&v(vdd)"
+print power_mw
 echo "dc x $&v(xtop.xcore.x) y $&v(xtop.xcore.y) d $&v(xtop.xcore.d) s $&v(xtop.xcore.s) t3 $&v(xtop.xcore.t3) f $&v(xtop.xcore.f) o $&v(xtop.xcore.o)"
 echo "dc gf $&v(xtop.xcore.gf) g3 $&v(xtop.xcore.g3) gb $&v(xtop.xcore.gb) cas $&v(xtop.xcore.vbf_cas)"
 

@@ -24,8 +24,9 @@ XCIN15 x in cap_cmim w=30u l=30u
 * 70 x 2 um. The vb_in replica runs at 45 uA a finger with 0.61 V across it;
 * with 0.46 V across M1 DIBL leaves 41 uA a finger (2.9 mA) at tt (runs/op).
 XM1 y x vss vss sg13_lv_nmos w=140u l=0.13u ng=70
-* RD 257 ohm: vY/vX 14.0 dB at 0.6 GHz at tt and 12.5 dB at ss_hot
-* (runs/probe), with y at 0.36 V at ss_hot (runs/op)
+* RD 257 ohm: vY/vX 14.0 dB at 0.6 GHz at tt and 12.5 dB at ss_hot on the
+* schematic of revision 2, 13.9 dB at tt drawn (runs/probe), with y at 0.36 V
+* at ss_hot (runs/op)
 XRD vdd y vss rppd w=4u l=3.692u b=0
 * gate bias, 30 kohm
 * With Cin and Cfb (31 pF) on x it is also the vb_in line filter (0.92 us).
@@ -34,32 +35,29 @@ XRB1 vb_in x vss rppd w=0.5u l=57.692u b=0
 * feedback follower Mf driving RF
 * 22 fingers at 40 uA (0.9 mA). Low density keeps Vgs near 0.68 V at ss_cold,
 * so the line stays 150 mV under VDD with 0.26 V across Rsf.
-* Bulk on source in its own isolated p-well, with the well junction below.
+* Bulk on source in its own isolated p-well.
 XMF vdd gf f f sg13_lv_nmos w=44u l=0.13u ng=22
-* well junction, box around 22 fingers in two rows, scaled from a drawn
-* 10-finger trial cell of 9.75 x 6.81 um
-XISOF f vdd vss isolbox l=15.5u w=9.9u
 * Cy 1.2 pF, more than ten times the gate of Mf
-XCY1 gf y cap_cmim w=20u l=20u
-XCY2 gf y cap_cmim w=20u l=20u
+XCY1 y gf cap_cmim w=20u l=20u
+XCY2 y gf cap_cmim w=20u l=20u
 * 100 kohm
 * Below about 100 kohm on the follower gates the coupling high-pass sections
 * in the input loop make K negative near 10 MHz at ff_cold.
 XRBF vbf_fb gf vss rppd w=0.5u l=192.308u b=0
 * Rsf 292 ohm, 11 x 292 ohm in the replica
 XRSF f vss vss rppd w=4u l=4.222u b=0
-* RF 244 ohm sets Rin with Mf and Rsf: S11 -10.7 dB at tt, -8.7 dB at ss_hot
-* (runs/signoff)
+* RF 244 ohm sets Rin with Mf and Rsf: S11 -9.4 dB at tt and -8.1 dB at
+* ss_hot drawn (runs/signoff), -10.4 and -8.5 dB on the schematic (runs/schematic)
 XRF f fb vss rppd w=2u l=1.615u b=0
 * Cfb 8 units (10.8 pF)
-XCFB1 fb x cap_cmim w=30u l=30u
-XCFB2 fb x cap_cmim w=30u l=30u
-XCFB3 fb x cap_cmim w=30u l=30u
-XCFB4 fb x cap_cmim w=30u l=30u
-XCFB5 fb x cap_cmim w=30u l=30u
-XCFB6 fb x cap_cmim w=30u l=30u
-XCFB7 fb x cap_cmim w=30u l=30u
-XCFB8 fb x cap_cmim w=30u l=30u
+XCFB1 x fb cap_cmim w=30u l=30u
+XCFB2 x fb cap_cmim w=30u l=30u
+XCFB3 x fb cap_cmim w=30u l=30u
+XCFB4 x fb cap_cmim w=30u l=30u
+XCFB5 x fb cap_cmim w=30u l=30u
+XCFB6 x fb cap_cmim w=30u l=30u
+XCFB7 x fb cap_cmim w=30u l=30u
+XCFB8 x fb cap_cmim w=30u l=30u
 
 * auxiliary common-source path into the summing node d
 * M2 shares the gate and density of M1: 185 fingers, 6.3 mA
@@ -73,11 +71,9 @@ XM2C s vbf_cas d vss sg13_lv_nmos w=160u l=0.13u ng=80
 * auxiliary follower M3 with its own sink
 * 50 fingers at 40 uA (2.0 mA), in its own isolated p-well like Mf
 XM3 vdd g3 t3 t3 sg13_lv_nmos w=100u l=0.13u ng=50
-* well junction, box around 50 fingers (rows of 20)
-XISO3 t3 vdd vss isolbox l=15.5u w=12.9u
 * C3 1.2 pF, more than ten times the gate of M3
-XC31 g3 y cap_cmim w=20u l=20u
-XC32 g3 y cap_cmim w=20u l=20u
+XC31 y g3 cap_cmim w=20u l=20u
+XC32 y g3 cap_cmim w=20u l=20u
 * 100 kohm, as on gf, for K near 10 MHz at ff_cold
 XRB3 vbf_aux g3 vss rppd w=0.5u l=192.308u b=0
 * Rs3 136 ohm, 25 x 136 ohm in the replica
@@ -100,25 +96,25 @@ XCD37 t3c d cap_cmim w=30u l=30u
 * RL 150 ohm at s. The bleed takes 3.3 mA of M2's current past RL straight
 * into d, so s keeps M2c saturated at ss_hot. A larger RL costs IIP3 at
 * ss_cold, and a smaller one the 2 GHz gain at ss_hot.
-XRL vdd s vss rppd w=8u l=4.349u b=0
-* bleed 300 ohm
+* RL as two 300 ohm units, matched with the bleed
+XRL1 vdd s vss rppd w=4u l=4.349u b=0
+XRL2 vdd s vss rppd w=4u l=4.349u b=0
+* bleed 300 ohm, one unit of RL's 4 um rppd
 * With M2 at 140 fingers, a 284 ohm bleed left M2c 1.5 mA at ff_cold, and at
 * ff MOS with wcs passives its current fell to 27 percent of its mean at the
 * two-tone peak. A larger bleed conductance also lowers alpha.
-XRBLEED vdd d vss rppd w=2u l=2.045u b=0
+XRBLEED vdd d vss rppd w=4u l=4.349u b=0
 
 * output buffer MB
 * 140 fingers at 50 uA (7 mA), in its own isolated p-well, bulk on source
 * At 70 fingers the two-tone peak took MB to near cut-off and IIP3 to
 * -13.6 dBm at ss_cold. MB's input is the largest part of the capacitance at s.
 XMB vdd gb o o sg13_lv_nmos w=280u l=0.13u ng=140
-* well junction, box around 140 fingers in rows of 20
-XISOB o vdd vss isolbox l=15.5u w=24.9u
 * Cb 5.4 pF, more than ten times the gate of MB
-XCB1 gb s cap_cmim w=30u l=30u
-XCB2 gb s cap_cmim w=30u l=30u
-XCB3 gb s cap_cmim w=30u l=30u
-XCB4 gb s cap_cmim w=30u l=30u
+XCB1 s gb cap_cmim w=30u l=30u
+XCB2 s gb cap_cmim w=30u l=30u
+XCB3 s gb cap_cmim w=30u l=30u
+XCB4 s gb cap_cmim w=30u l=30u
 * 50 kohm, so the MB gate settles within the start-up limit
 XRBB vbf_buf gb vss rppd w=0.5u l=96.154u b=0
 * RsB 34 ohm, 0.24 V at 7 mA
@@ -159,24 +155,6 @@ XCFBUF1 vbf_buf vss cap_cmim w=30u l=30u
 XCFBUF2 vbf_buf vss cap_cmim w=30u l=30u
 XCFBUF3 vbf_buf vss cap_cmim w=30u l=30u
 XCFBUF4 vbf_buf vss cap_cmim w=30u l=30u
-
-* estimated wire loads, removed once the core is drawn
-* x: Cin, Cfb, M1 and M2 gates over about 150 um of metal
-CWX x vss 20f
-* y: RD, M1 drain and two coupling caps, about 100 um
-CWY y vss 15f
-* d: M2 drain, M2c source, bleed and Cd3, about 70 um
-CWD d vss 10f
-* s: M2c drain, RL and Cb, about 70 um
-CWS s vss 10f
-* f: Rsf, RF and Mf source, about 70 um
-CWF f vss 10f
-* o: wide RsB and Cout, about 150 um
-CWO o vss 20f
-* gf, g3, gb: short gate straps, about 30 um each
-CWGF gf vss 5f
-CWG3 g3 vss 5f
-CWGB gb vss 5f
 
 * supply decoupling, 38 units in four damped arrays
 * Arrays 1 to 3 (36 units, 49 pF) resonate with the package's supply wire and

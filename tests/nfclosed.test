@@ -421,6 +421,42 @@ test groups-4.3 {a member missing from the operating point fails} -body {
     mos_group $fields {members {x1 x2} kind x model sg13_lv_nmos bulk_on_source 1}
 } -returnCodes error -match glob -result {*no @n.xtop.xcore.x2.nsg13_lv_nmos\[gm\]*}
 
+# Long resistors drawn as straight segments in series come out of the
+# extraction as several devices joined through wiring-only nodes
+proc segmented {text} {
+    # RB1 as three segments, the middle one turned round, with wire capacitors on the joints
+    return [regsub -line {^X95 vb_in x vss rppd .*$} $text \
+        "X95 vb_in rb1_a vss rppd w=0.5u l=19.231u b=0\nX200 rb1_b rb1_a vss rppd w=0.5u l=19.231u b=0\nX201 rb1_b x vss rppd w=0.5u l=19.231u b=0\nCw900 rb1_a vss 2.1f\nCw901 rb1_b x 0.4f"]
+}
+
+test groups-5.1 {segments in series form one group, in chain order} -body {
+    set groups [core_groups [segmented $extractedCore]]
+    list [dict get $groups rb1 members] [dict get $groups rb1 chains] \
+        [expr {"x200" in [dict get $groups rest members]}]
+} -result {{x95 x200 x201} {{x95 x200 x201}} 0}
+
+test groups-5.2 {parallel resistors stay parallel chains of one} -body {
+    set text [regsub -line {^X14 vdd s vss rppd .*$} $extractedCore \
+        "X14 vdd s vss rppd w=4u l=4.349u b=0\nX202 s vdd vss rppd w=4u l=4.349u b=0"]
+    dict get [core_groups $text] rl chains
+} -result {x14 x202}
+
+test groups-5.3 {a joint that a MOS touches is a circuit node, not a joint} -body {
+    set text [string map {".ends lna_core" "X999 rb1_a vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1\n.ends lna_core"} \
+        [segmented $extractedCore]]
+    core_groups $text
+} -returnCodes error -match glob -result {*has no rb1 (resistor, ends vb_in,x)*}
+
+test groups-5.4 {segments of two models are not joined} -body {
+    core_groups [regsub -line {^(X200 rb1_b rb1_a vss) rppd } [segmented $extractedCore] {\1 rsil }]
+} -returnCodes error -match glob -result {*has no rb1 (resistor, ends vb_in,x)*}
+
+test groups-5.5 {a closed ring of segments fails} -body {
+    set text [string map {".ends lna_core" "X300 ring_a ring_b vss rppd w=1u l=2u b=0\nX301 ring_b ring_a vss rppd w=1u l=2u b=0\n.ends lna_core"} \
+        $extractedCore]
+    core_groups $text
+} -returnCodes error -match glob -result {*close a loop*}
+
 # Readers on a short listing of an ngspice .noise run (tests/cases)
 set listingFile [file join $here cases noise_2ghz.txt]
 set opFile [file join $here cases op_fields.txt]

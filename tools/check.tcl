@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
-# Runs the tcltest suites and the whole sign-off, and closes with one count.
-# The sign-off counts as one passed check for SIGNOFF PASS or SIGNOFF OPEN
-# (every miss on signoff/pending) with exit status 0, else as one failed check.
+# Runs the tcltest suites, builds the layout and runs the whole sign-off of
+# each configuration, and closes with one count. The layout build is one
+# check, and each sign-off counts as one passed check for SIGNOFF PASS or
+# SIGNOFF OPEN (every miss on signoff/pending) with exit status 0, else as one
+# failed check.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -38,9 +40,29 @@ if {$testStatus != 0 && $failed == 0} {
     set failed 1
 }
 
-# whole sign-off
-lassign [run_logged {signoff run signoff/lna.toml} build/signoff.log] signoffStatus signoffText
-set verdict [lindex [split [string trimright $signoffText \n] \n] end]
+# layout from source
+lassign [run_logged {make layout} build/layout.log] layoutStatus layoutText
+if {$layoutStatus == 0} {
+    incr passed
+} else {
+    incr failed
+}
+
+# whole sign-off of each configuration
+set verdicts {}
+foreach config [lsort [glob signoff/*.toml]] {
+    if {[string match *.limits.toml $config]} continue
+    set name [file rootname [file tail $config]]
+    lassign [run_logged [list signoff run $config] build/signoff.$name.log] signoffStatus signoffText
+    set verdict [lindex [split [string trimright $signoffText \n] \n] end]
+    if {$signoffStatus == 0 && [regexp {^SIGNOFF (PASS|OPEN)\y} $verdict]} {
+        incr passed
+    } else {
+        incr failed
+    }
+    lappend verdicts $config $verdict
+}
+
 puts ""
 puts "pending list (signoff/pending):"
 set pending [open signoff/pending r]
@@ -51,11 +73,8 @@ foreach line [split [read $pending] \n] {
 }
 close $pending
 puts ""
-if {$signoffStatus == 0 && [regexp {^SIGNOFF (PASS|OPEN)\y} $verdict]} {
-    incr passed
-} else {
-    incr failed
+foreach {config verdict} $verdicts {
+    puts "sign-off verdict of $config: $verdict"
 }
-puts "sign-off verdict: $verdict"
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -198,6 +198,7 @@ proc coregroups::assign {instances {rules ""}} {
     if {$rules eq ""} {
         set rules $coregroups::rules
     }
+    set instances [series_chains $instances]
     set groups [dict create]
     set owner [dict create]
     set rest {}
@@ -239,10 +240,13 @@ proc coregroups::assign {instances {rules ""}} {
         }
 
         set names {}
+        set chains {}
         foreach member $members {
-            lappend names [dict get $member name]
+            set chain [dict get $member chain]
+            lappend names {*}$chain
+            lappend chains $chain
         }
-        set entry [dict create members $names model [dict get $first model] \
+        set entry [dict create members $names chains $chains model [dict get $first model] \
             class [dict get $first class] kind [dict get $first kind]]
         if {[dict get $first class] in {nmos pmos}} {
             set terminals [terminals $first]
@@ -261,6 +265,105 @@ proc coregroups::assign {instances {rules ""}} {
     }
     dict set groups rest [dict create members $rest]
     return $groups
+}
+
+# Series chains
+#
+# A long resistor is drawn as straight segments joined by metal, which the
+# extraction gives as several devices. A node that only two kit resistors
+# of one model touch (and nothing else but plain capacitors, the wiring) is
+# a joint, and the resistors joined through joints become one instance
+# whose nets are the chain's two outer ends. Every instance gets a chain
+# key, the names that it stands for in series order.
+proc coregroups::series_chains {instances} {
+    set ends [dict create]
+    set others [dict create]
+    foreach instance $instances {
+        set kitResistor [expr {[dict get $instance class] eq "resistor" && [dict get $instance kind] eq "x"}]
+        set nets [dict get $instance nets]
+        if {$kitResistor} {
+            foreach net [lrange $nets 0 1] {
+                dict lappend ends $net $instance
+            }
+            foreach net [lrange $nets 2 end] {
+                dict incr others $net
+            }
+        } elseif {[dict get $instance kind] ne "c"} {
+            foreach net $nets {
+                dict incr others $net
+            }
+        }
+    }
+    set joints [dict create]
+    dict for {net touching} $ends {
+        if {[llength $touching] == 2 && ![dict exists $others $net]
+                && [dict get [lindex $touching 0] model] eq [dict get [lindex $touching 1] model]} {
+            dict set joints $net $touching
+        }
+    }
+
+    set result {}
+    set used [dict create]
+    foreach instance $instances {
+        set name [dict get $instance name]
+        if {[dict exists $used $name]} {
+            continue
+        }
+        if {!([dict get $instance class] eq "resistor" && [dict get $instance kind] eq "x")
+                || (![dict exists $joints [lindex [dict get $instance nets] 0]]
+                    && ![dict exists $joints [lindex [dict get $instance nets] 1]])} {
+            dict set instance chain [list $name]
+            lappend result $instance
+            continue
+        }
+
+        # walk to one outer end, then collect the chain from there
+        set current $instance
+        set node [lindex [dict get $instance nets] 0]
+        while {[dict exists $joints $node]} {
+            set current [other_end $joints $node $current]
+            set node [far_net $current $node]
+            if {[dict get $current name] eq $name} {
+                error "coregroups: resistors around $name close a loop"
+            }
+        }
+        set first $node
+        set from $node
+        set chain {}
+        while 1 {
+            set chainName [dict get $current name]
+            if {[dict exists $used $chainName]} {
+                error "coregroups: resistor chain through $chainName is not a line"
+            }
+            dict set used $chainName 1
+            lappend chain $chainName
+            set next [far_net $current $from]
+            if {![dict exists $joints $next]} {
+                break
+            }
+            set current [other_end $joints $next $current]
+            set from $next
+        }
+        set merged $instance
+        dict set merged name [lindex $chain 0]
+        dict set merged nets [list $first $next {*}[lrange [dict get $instance nets] 2 end]]
+        dict set merged chain $chain
+        lappend result $merged
+    }
+    return $result
+}
+
+proc coregroups::other_end {joints node instance} {
+    lassign [dict get $joints $node] first second
+    if {[dict get $first name] eq [dict get $instance name]} {
+        return $second
+    }
+    return $first
+}
+
+proc coregroups::far_net {instance net} {
+    lassign [lrange [dict get $instance nets] 0 1] a b
+    return [expr {$a eq $net ? $b : $a}]
 }
 
 # Group of every grouped instance

@@ -12,9 +12,12 @@ if [ -n "$missing" ]; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y $missing
 fi
 
-# ngspice, the sign-off command and the kit come with the machine image.
-for command in ngspice signoff; do
+# ngspice, Magic, the sign-off command, KLayout's Python and the kit come
+# with the machine image.
+for command in ngspice magic signoff; do
     command -v "$command" >/dev/null || { echo "setup: $command is not installed" >&2; exit 1; }
 done
+"${PYTHON_EXE:-/opt/eda/bin/python3}" -c "import klayout.db" ||
+    { echo "setup: the klayout module of PYTHON_EXE is missing" >&2; exit 1; }
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: the ihp-sg13g2 kit is not under PDK_ROOT" >&2; exit 1; }
 echo "setup: done"

@@ -1,0 +1,1450 @@
+# lna_core drawn on the kit's Magic generators, run by 'make layout' in build/layout
+
+
+drc off
+snap internal
+units microns
+
+# device cells
+# Each distinct parameter set is drawn once by the kit's generator into a cell
+# of its own and saved, so that its labels can be read back from the .mag file.
+proc make_device {kind args} {
+    set key [join [lmap word $args {string map {. p - m} $word}] _]
+    set name "${kind}_$key"
+    if {[info exists ::terminal_table($name)]} { return $name }
+    select clear
+    set top [cellname list self]
+    load $name
+    set parameters [dict merge [sg13g2::${kind}_defaults] $args]
+    set parameters [sg13g2::${kind}_check $parameters]
+    sg13g2::${kind}_draw $parameters
+    save $name
+
+    # labels back from the file, in its own units (magscale 1 2 is 5 nm, none 10 nm)
+    set ::terminal_table($name) {}
+    set file [open $name.mag]
+    set unit 0.01
+    foreach line [split [read $file] \n] {
+        if {[lindex $line 0] eq "magscale"} {
+            set unit [expr {0.01 * [lindex $line 1] / double([lindex $line 2])}]
+        }
+        if {[lindex $line 0] ne "rlabel"} continue
+        lassign $line - layer x1 y1 x2 y2 - text
+        dict set ::terminal_table($name) $text \
+            [list [expr {($x1 + $x2) * $unit / 2.0}] [expr {($y1 + $y2) * $unit / 2.0}] $layer]
+    }
+    close $file
+    if {$top ne "" && $top ne "(UNNAMED)"} { load $top }
+    return $name
+}
+
+# placement
+# The cell's own origin lands on (x, y). Orientations are Magic's: 0, 90,
+# 180, 270, v (mirror in y), h (mirror in x).
+proc place_cell {cell instance x y {orient 0}} {
+    box $x $y $x $y
+    if {$orient eq "0"} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orient child 0 0
+    }
+    identify $instance
+    set ::placed($instance) [list $cell $x $y $orient]
+}
+
+proc orient_xy {orient x y} {
+    switch -- $orient {
+        0   { return [list $x $y] }
+        90  { return [list $y [expr {-$x}]] }
+        180 { return [list [expr {-$x}] [expr {-$y}]] }
+        270 { return [list [expr {-$y}] $x] }
+        v   { return [list $x [expr {-$y}]] }
+        h   { return [list [expr {-$x}] $y] }
+        default { error "orientation $orient" }
+    }
+}
+
+# absolute centre of a terminal label of a placed instance, as {x y layer}
+proc terminal {instance label} {
+    lassign $::placed($instance) cell x0 y0 orient
+    if {![dict exists $::terminal_table($cell) $label]} {
+        error "$instance ($cell) has no terminal $label: [dict keys $::terminal_table($cell)]"
+    }
+    lassign [dict get $::terminal_table($cell) $label] x y layer
+    lassign [orient_xy $orient $x $y] x y
+    return [list [expr {$x0 + $x}] [expr {$y0 + $y}] $layer]
+}
+
+proc terminal_xy {instance label} { lrange [terminal $instance $label] 0 1 }
+
+# painting
+proc paint_box {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# straight strap of the given width between two points on one axis
+proc strap {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        paint_box $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] [expr {$x1 + $half}] [expr {max($y1, $y2) + $half}]
+    } elseif {$y1 == $y2} {
+        paint_box $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
+    } else {
+        error "strap ($x1 $y1) to ($x2 $y2) is not straight"
+    }
+}
+
+# via stack from metal level 'from' to level 'to' (1 to 7, 6 and 7 the top
+# metals), a square of 'size' um centred on (x, y). The metals in between get
+# pads of at least 0.4 um, for their minimum area.
+proc via_stack {from to x y {size 0.4}} {
+    set half [expr {$size / 2.0}]
+    set pad [expr {max($half, 0.2)}]
+    for {set level $from} {$level < $to} {incr level} {
+        set cut $half
+        if {$level == 5} { set cut [expr {max($half, 0.6)}] }
+        if {$level == 6} { set cut [expr {max($half, 1.6)}] }
+        if {$level > $from} {
+            paint_box metal$level [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        }
+        paint_box via$level [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+    }
+}
+
+# port label on metal in the top cell
+proc port_label {net layer x1 y1 x2 y2} {
+    paint_box $layer $x1 $y1 $x2 $y2
+    box $x1 $y1 $x2 $y2
+    label $net c $layer
+    port make
+}
+
+# net label without a port, for names of internal nets
+proc net_label {net layer x y} {
+    box $x $y $x $y
+    label $net c $layer
+}
+
+# input stage
+# input_stage block of the lna_core layout, units in um
+
+set input_stage_width 174.0
+
+# M1/M2 array, 3 rows of 19 units with a dummy at each end
+# M1 (70 fingers) and M2 (185) are built from 14 and 37 equal 5-finger units.
+# Each row is mirror-symmetric about its centre unit (column 9), and rows 0
+# and 2 hold the same count of M1 units, so the centroids of M1 and M2 both
+# fall on the centre unit of the middle row. No column holds two M1 units,
+# which spreads M1 over the whole array.
+set input_stage_m1_columns {
+    {4 7 11 14}
+    {2 5 8 10 13 16}
+    {1 6 12 17}
+}
+set input_stage_unit_pitch 3.06
+set input_stage_row_pitch 3.4
+
+# The array sits just below the y pin height, so that the high-impedance y
+# stays short and the low-impedance d takes the longer run down to its pin.
+# The x spine on its left faces the Cfb column.
+set input_stage_x0 102.7
+set input_stage_y0 177.0
+set input_stage_spine_x 99.5
+
+proc input_stage_unit_x {column} {
+    expr {$::input_stage_x0 + $column * $::input_stage_unit_pitch}
+}
+
+proc input_stage_row_y {row} {
+    expr {$::input_stage_y0 + $row * $::input_stage_row_pitch}
+}
+
+proc input_stage_is_m1 {row column} {
+    expr {[lsearch -exact [lindex $::input_stage_m1_columns $row] $column] >= 0}
+}
+
+# strip k of a 5-finger unit centred on x (0, 2, 4 drains, 1, 3, 5 sources)
+proc input_stage_strip_x {x k} {
+    expr {$x - 1.275 + 0.51 * $k}
+}
+
+# vias from a Metal2 pad on a resistor head, which is too small on its own
+proc input_stage_head {instance label to} {
+    lassign [terminal_xy $instance $label] x y
+    paint_box metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    if {$to > 2} { via_stack 2 $to $x $y 0.2 }
+    return [list $x $y]
+}
+
+# supply rails on Metal3 and Metal4, stitched with Via3
+proc input_stage_rails {} {
+    set width $::input_stage_width
+    foreach {y1 y2} {0 8 312 320} {
+        paint_box metal3 0 $y1 $width $y2
+        paint_box metal4 0 $y1 $width $y2
+        paint_box via3 0.5 [expr {$y1 + 0.5}] [expr {$width - 0.5}] [expr {$y2 - 0.5}]
+    }
+}
+
+# capacitor columns
+# Cin sits on the left edge next to the in pin, and Cfb fills the top of the
+# next two columns so that its x plates face the M1/M2 gates and its fb plates
+# face RF. The vb_fb filter caps (CFFB) take the rest, near the vss rail.
+# Rows are on a 32 um pitch.
+proc input_stage_caps {} {
+    set cap [make_device cap_cmim w 30 l 30]
+    set nets {}
+    for {set row 0} {$row < 9} {incr row} {
+        lappend nets [list 0 $row CIN[expr {$row + 1}] in]
+    }
+    for {set row 0} {$row < 6} {incr row} {
+        lappend nets [list 1 $row CIN[expr {$row + 10}] in]
+    }
+    for {set row 6} {$row < 9} {incr row} {
+        lappend nets [list 1 $row CFB[expr {$row - 5}] fb]
+    }
+    for {set row 0} {$row < 4} {incr row} {
+        lappend nets [list 2 $row CFFB[expr {$row + 1}] vss]
+    }
+    for {set row 4} {$row < 9} {incr row} {
+        lappend nets [list 2 $row CFB[expr {$row}] fb]
+    }
+    foreach entry $nets {
+        lassign $entry column row name bottom
+        set x [expr {16.0 + 32.0 * $column}]
+        set y [expr {28.0 + 32.0 * $row}]
+        place_cell $cap X$name $x $y
+        set ::input_stage_cap($column,$row) $bottom
+    }
+
+    # bottom plates (Metal5) and top plates (TopMetal1) of equal nets
+    # The bridges are kept narrow so that no plate grows past the slit limit.
+    for {set column 0} {$column < 3} {incr column} {
+        for {set row 0} {$row < 9} {incr row} {
+            set x [expr {16.0 + 32.0 * $column}]
+            set y [expr {28.0 + 32.0 * $row}]
+            set bottom $::input_stage_cap($column,$row)
+            if {$row < 8 && $::input_stage_cap($column,[expr {$row + 1}]) eq $bottom} {
+                paint_box metal5 [expr {$x - 5}] [expr {$y + 15}] [expr {$x + 5}] [expr {$y + 17}]
+            }
+            if {$column < 2 && $::input_stage_cap([expr {$column + 1}],$row) eq $bottom} {
+                paint_box metal5 [expr {$x + 15}] [expr {$y - 5}] [expr {$x + 17}] [expr {$y + 5}]
+            }
+            set top [expr {$bottom eq "vss" ? "vbf_fb" : "x"}]
+            if {$row < 8} {
+                set above [expr {$::input_stage_cap($column,[expr {$row + 1}]) eq "vss" ? "vbf_fb" : "x"}]
+                if {$above eq $top} {
+                    paint_box metal6 [expr {$x - 4}] [expr {$y + 14}] [expr {$x + 4}] [expr {$y + 18}]
+                }
+            }
+            if {$column < 2} {
+                set right [expr {$::input_stage_cap([expr {$column + 1}],$row) eq "vss" ? "vbf_fb" : "x"}]
+                if {$right eq $top} {
+                    paint_box metal6 [expr {$x + 14}] [expr {$y - 4}] [expr {$x + 18}] [expr {$y + 4}]
+                }
+            }
+        }
+    }
+
+    # CFFB bottom plates down to the vss rail
+    paint_box metal5 70 9 90 13
+    paint_box metal4 70 4 90 12
+    paint_box via4 70.5 9.5 89.5 11.5
+}
+
+# one 5-finger unit with its straps and the vias onto its tracks
+# The units have their gate contacts on the top row only, contacts over
+# half the finger width and Metal1 alone on the strips (botc 0, diffcov 50,
+# viasrc 0, viadrn 0), which cuts both the drain to gate and the strip to
+# strip coupling several times over. Drains are strapped at the bottom of
+# the strips on Metal3, and the vss sheet above them takes the sources and
+# covers the gate row.
+set input_stage_drain_y -0.41
+set input_stage_source_y 0.22
+
+proc input_stage_unit {row column} {
+    set x [input_stage_unit_x $column]
+    set y [input_stage_row_y $row]
+    set yd [expr {$y + $::input_stage_drain_y}]
+    set ys [expr {$y + $::input_stage_source_y}]
+    set dummy [expr {$column == 0 || $column == 18}]
+    if {$dummy} {
+        set name XM12_DUMMY_${row}_$column
+    } elseif {[input_stage_is_m1 $row $column]} {
+        set name XM1_${row}_$column
+    } else {
+        set name XM2_${row}_$column
+    }
+    place_cell $::input_stage_unit_cell $name $x $y
+
+    if {$dummy} {
+        # every strip on a Metal2 bar, over to the vss track
+        # The bars sit where they keep clear of the neighbouring unit's pads.
+        set bar [expr {$column == 0 ? $ys : $yd}]
+        for {set k 0} {$k <= 5} {incr k} {
+            via_stack 1 2 [input_stage_strip_x $x $k] $bar 0.2
+        }
+        paint_box metal2 [expr {$x - 1.4}] [expr {$bar - 0.2}] [expr {$x + 1.4}] [expr {$bar + 0.2}]
+        set top [expr {$column == 0 ? $bar + 0.2 : $ys + 0.25}]
+        paint_box metal3 [expr {$x - 1.1}] [expr {$bar - 0.2}] [expr {$x - 0.7}] $top
+        via_stack 2 4 [expr {$x - 0.9}] $bar 0.2
+
+        # The gate row reaches the outer strip on Metal1, because the gate
+        # contacts leave no room for a via between the strips.
+        set side [expr {$column == 0 ? -1 : 1}]
+        paint_box metal1 [expr {$x + $side * 1.12}] [expr {$y + 0.3}] [expr {$x + $side * 1.405}] [expr {$y + 1.23}]
+        return
+    }
+
+    # Drain pads are narrow and tall, to clear the source pads beside them.
+    for {set k 0} {$k <= 5} {incr k} {
+        set strip [input_stage_strip_x $x $k]
+        if {$k % 2 == 0} {
+            paint_box via1 [expr {$strip - 0.1}] [expr {$yd - 0.1}] [expr {$strip + 0.1}] [expr {$yd + 0.1}]
+            paint_box metal2 [expr {$strip - 0.15}] [expr {$yd - 0.25}] [expr {$strip + 0.15}] [expr {$yd + 0.25}]
+            paint_box via2 [expr {$strip - 0.1}] [expr {$yd - 0.1}] [expr {$strip + 0.1}] [expr {$yd + 0.1}]
+        } else {
+            via_stack 1 3 $strip $ys 0.2
+            paint_box metal3 [expr {$strip - 0.15}] [expr {$ys - 0.15}] [expr {$strip + 0.15}] [expr {$ys + 0.2}]
+        }
+    }
+    via_stack 3 4 [expr {$x - 0.9}] [expr {$y + 0.5}] 0.2
+    if {[input_stage_is_m1 $row $column]} {
+        paint_box metal3 [expr {$x - 1.425}] [expr {$yd - 0.15}] [expr {$x + 0.915}] [expr {$yd + 0.15}]
+        via_stack 3 5 [expr {$x + 0.05}] $yd 0.2
+    } else {
+        paint_box metal3 [expr {$x - 1.425}] [expr {$yd - 0.15}] [expr {$x + 1.25}] [expr {$yd + 0.15}]
+        via_stack 3 4 [expr {$x + 1.1}] $yd 0.2
+    }
+}
+
+proc input_stage_array {} {
+    set ::input_stage_unit_cell [make_device sg13_lv_nmos w 2 l 0.13 nf 5 guard 0 conn_gates 1 viasrc 0 viadrn 0 botc 0 diffcov 50]
+    for {set row 0} {$row < 3} {incr row} {
+        for {set column 0} {$column <= 18} {incr column} {
+            input_stage_unit $row $column
+        }
+    }
+
+    set first [input_stage_unit_x 1]
+    set left [expr {$first - 1.57}]
+    set right [expr {[input_stage_unit_x 17] + 1.275}]
+    set y0 [input_stage_row_y 0]
+    set y2 [input_stage_row_y 2]
+    set spine $::input_stage_spine_x
+
+    # gate rows of the active units joined on Metal2, and fed from the spine
+    # on Metal3 over the left dummies
+    # x stays on Metal2 inside the array. The Metal3 above the gate rows is
+    # the vss sheet, which shields them from the y and d tracks that cross.
+    for {set row 0} {$row < 3} {incr row} {
+        set line [expr {[input_stage_row_y $row] + 1.125}]
+        paint_box metal2 $left [expr {$line - 0.145}] $right [expr {$line + 0.145}]
+        paint_box metal3 $spine [expr {$line - 0.15}] [expr {$first - 1.3}] [expr {$line + 0.15}]
+        via_stack 2 3 [expr {$first - 1.42}] $line 0.2
+    }
+    paint_box metal3 [expr {$spine - 1.0}] [expr {$y0 - 1.45}] [expr {$spine + 1.0}] [expr {$y2 + 1.45}]
+    via_stack 3 6 $spine [input_stage_row_y 1] 1.2
+
+    # vss sheets on Metal3, one a row from its source vias up over its gate row
+    # The lower edge runs along the middle of the source vias, with a tab
+    # under each via, which keeps the edge away from the drain straps.
+    set sheet_left [expr {$first - 1.09}]
+    set sheet_right [expr {[input_stage_unit_x 18] + 1.5}]
+    for {set row 0} {$row < 3} {incr row} {
+        set y [input_stage_row_y $row]
+        set top [expr {$row == 2 ? $y + 2.3 : $y + 1.6}]
+        paint_box metal3 $sheet_left [expr {$y + $::input_stage_source_y - 0.07}] $sheet_right $top
+    }
+
+    # substrate taps above and below the array, tied to the vss tracks
+    set tap_left [expr {[input_stage_unit_x 0] - 1.425}]
+    set tap_right [expr {[input_stage_unit_x 18] + 1.425}]
+    foreach y [list [expr {$y0 - 2.1}] [expr {$y2 + 2.1}]] {
+        box $tap_left [expr {$y - 0.2}] $tap_right [expr {$y + 0.2}]
+        sg13g2::subconn_draw
+        for {set column 0} {$column <= 18} {incr column} {
+            via_stack 1 4 [expr {[input_stage_unit_x $column] - 0.9}] $y 0.2
+        }
+    }
+
+    # tracks in each column: vss on the left, y in the middle, d on the right
+    # vss and d are on Metal4 and y on Metal5, a level further from the vss
+    # sheets. A y track starts at its M1 unit and a d track stops at the
+    # highest M2 unit of its column, so neither runs past more rows than it must.
+    for {set column 0} {$column <= 18} {incr column} {
+        set x [input_stage_unit_x $column]
+        paint_box metal4 [expr {$x - 1.15}] 162.0 [expr {$x - 0.65}] [expr {$y2 + 2.3}]
+        if {$column == 0 || $column == 18} continue
+        set highest_m2 ""
+        for {set row 0} {$row < 3} {incr row} {
+            set y [input_stage_row_y $row]
+            if {[input_stage_is_m1 $row $column]} {
+                paint_box metal5 [expr {$x - 0.05}] [expr {$y + $::input_stage_drain_y - 0.15}] [expr {$x + 0.15}] 187.3
+            } else {
+                set highest_m2 $y
+            }
+        }
+        paint_box metal4 [expr {$x + 0.95}] 168.0 [expr {$x + 1.25}] [expr {$highest_m2 + $::input_stage_drain_y + 0.2}]
+        paint_box via4 [expr {$x + 1.0}] 168.5 [expr {$x + 1.2}] 174.0
+    }
+
+    # d bus below the array and y bus above it, both on Metal5
+    # The y bus widens by 0.22 um at each M1 column it passes, so that it
+    # carries about 1 mA per um all the way to RD with the least area.
+    paint_box metal5 [expr {$first - 1.775}] 168.0 171.5 174.5
+    set columns [lsort -integer [concat {*}$::input_stage_m1_columns]]
+    set count 0
+    foreach column $columns next [concat [lrange $columns 1 end] end] {
+        incr count
+        set x1 [expr {[input_stage_unit_x $column] - 0.1}]
+        set x2 [expr {$next eq "end" ? 169.8 : [input_stage_unit_x $next] + 0.2}]
+        paint_box metal5 $x1 187.0 $x2 [expr {187.0 + max(0.6, 0.22 * $count)}]
+    }
+
+    # vss plate from the rail up to the tracks, and the bar to Rsf
+    # The plate is split in three because Metal4 wider than 30 um needs slits.
+    foreach {x1 x2} {100.5 119.5 121.0 140.0 141.5 160.5} {
+        paint_box metal4 $x1 8.0 $x2 163.0
+    }
+    set x [input_stage_unit_x 0]
+    paint_box metal4 [expr {$x - 1.3}] [expr {$y2 + 2.0}] [expr {$x + 0.3}] 195.0
+    paint_box metal4 [expr {$x - 1.3}] 192.0 124.0 195.0
+}
+
+# a row of vias on every level across a wide resistor head
+proc input_stage_wide_head {instance label to half} {
+    lassign [terminal_xy $instance $label] x y
+    paint_box metal2 [expr {$x - $half}] [expr {$y - 0.2}] [expr {$x + $half}] [expr {$y + 0.2}]
+    for {set level 2} {$level < $to} {incr level} {
+        paint_box metal[expr {$level + 1}] [expr {$x - $half}] [expr {$y - 0.2}] [expr {$x + $half}] [expr {$y + 0.2}]
+        paint_box via$level [expr {$x - $half + 0.1}] [expr {$y - 0.1}] [expr {$x + $half - 0.1}] [expr {$y + 0.1}]
+    }
+    return [list $x $y]
+}
+
+# Mf in its own isolated p-well, bulk on source
+proc input_stage_follower {mx my} {
+    set cell [make_device sg13_lv_nmos w 2 l 0.13 nf 22 guard 1 conn_gates 1 viasrc 0 viadrn 0]
+    place_cell $cell XMF $mx $my
+    lassign [terminal XMF D0] x0
+    lassign [terminal XMF S1] x1
+    set pitch [expr {$x1 - $x0}]
+    set xr [expr {$x0 + 22 * $pitch}]
+    set yd [expr {$my + 0.45}]
+    set ys [expr {$my - 0.45}]
+
+    # finger straps, Metal3 with Metal4 over them for the 0.9 mA
+    for {set k 0} {$k <= 22} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        if {$k % 2 == 0} {
+            via_stack 1 3 $x $yd 0.2
+            if {$k < 22} { via_stack 3 4 $x $ys 0.2 }
+        } else {
+            via_stack 1 3 $x $ys 0.2
+            via_stack 3 4 $x $yd 0.2
+        }
+    }
+    strap metal3 0.6 [expr {$x0 - 0.5}] $yd [expr {$xr + 0.5}] $yd
+    strap metal3 0.6 [expr {$x0 - 0.5}] $ys [expr {$xr + 1.0}] $ys
+    strap metal4 0.6 $x0 $yd $xr $yd
+    strap metal4 0.6 $x0 $ys [expr {$xr + 1.0}] $ys
+
+    # isolated p-well with its n-well ring
+    set left [expr {$mx - 7.9}]
+    set right [expr {$mx + 7.9}]
+    set bottom [expr {$my - 4.9}]
+    set top [expr {$my + 4.9}]
+    box $left $bottom $right $top
+    sg13g2::deep_nwell_draw
+    # An n-well band inside each edge keeps the ring unbroken (nmosi.d).
+    paint_box nwell $left $bottom [expr {$left + 0.9}] $top
+    paint_box nwell [expr {$right - 0.9}] $bottom $right $top
+    paint_box nwell $left $bottom $right [expr {$bottom + 0.9}]
+    paint_box nwell $left [expr {$top - 0.9}] $right $top
+
+    # drains and the n-well ring to vdd, the p-well ring to the sources
+    set ring [expr {$mx - 7.93}]
+    via_stack 1 3 $ring $yd 0.4
+    strap metal3 0.6 $ring $yd [expr {$x0 - 0.5}] $yd
+    via_stack 1 3 [expr {$mx - 6.12}] $ys 0.36
+    strap metal3 0.4 [expr {$mx - 6.12}] $ys [expr {$x0 - 0.5}] $ys
+    strap metal3 1.0 $ring $yd $ring 312.0
+    return [list $xr $ys]
+}
+
+# RB1 below the x spine and RFFB under the vss plate, near their bias pins
+proc input_stage_bias {} {
+    # RB1 in three segments, x at the top of the first and vb_in at the
+    # bottom of the last
+    set rb1 [make_device rppd w 0.5 l 19.231 bar 0 guard 0]
+    foreach segment {1 2 3} x {99.0 101.0 103.0} {
+        place_cell $rb1 XRB1_$segment $x 161.105
+    }
+    lassign [input_stage_head XRB1_1 R1 3] x y
+    strap metal3 0.6 $x $y $x 176.0
+    lassign [input_stage_head XRB1_1 R2 2] xa ya
+    lassign [input_stage_head XRB1_2 R2 2] xb yb
+    strap metal2 0.4 $xa $ya $xb $yb
+    lassign [input_stage_head XRB1_2 R1 2] xa ya
+    lassign [input_stage_head XRB1_3 R1 2] xb yb
+    strap metal2 0.4 $xa $ya $xb $yb
+    lassign [input_stage_head XRB1_3 R2 2] x y
+    paint_box metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] $y
+    set pins [list [list vb_in metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] $y]]
+
+    # RFFB in three segments, vb_fb at the bottom of the first
+    set rffb [make_device rppd w 0.5 l 96.154 bar 0 guard 0]
+    foreach segment {1 2 3} x {107.0 109.0 111.0} {
+        place_cell $rffb XRFFB_$segment $x 62.555
+    }
+    lassign [input_stage_head XRFFB_1 R2 2] x y
+    paint_box metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] $y
+    lappend pins [list vb_fb metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] $y]
+    lassign [input_stage_head XRFFB_1 R1 2] xa ya
+    lassign [input_stage_head XRFFB_2 R1 2] xb yb
+    strap metal2 0.4 $xa $ya $xb $yb
+    lassign [input_stage_head XRFFB_2 R2 2] xa ya
+    lassign [input_stage_head XRFFB_3 R2 2] xb yb
+    strap metal2 0.4 $xa $ya $xb $yb
+
+    # vbf_fb on Metal3, left to the CFFB top plates and up the right side to RBF
+    lassign [input_stage_head XRFFB_3 R1 3] x y
+    strap metal3 0.6 $x $y $x 113.0
+    strap metal3 0.8 97.7 113.0 161.5 113.0
+    via_stack 3 6 97.7 113.0 1.2
+    paint_box metal6 94.0 111.5 98.9 114.5
+    strap metal3 0.8 161.5 113.0 161.5 210.2
+    return $pins
+}
+
+# Mf, Rsf, RF, Cy and RBF above the array
+# Mf sits next to the Cfb column so that fb stays short, and Cy between Mf
+# and RBF so that gf does.
+proc input_stage_feedback {} {
+    set mx 110.0
+    set my 214.0
+    lassign [input_stage_follower $mx $my] xr ys
+    place_cell [make_device rppd w 4 l 4.222 bar 0 guard 0] XRSF 123.0 $my
+    place_cell [make_device rppd w 2 l 1.615 bar 0 guard 0] XRF 128.5 212.0
+    strap metal3 0.6 $xr $ys 129.5 $ys
+
+    # Rsf with f at the top and vss down to the bar
+    lassign [input_stage_wide_head XRSF R1 3 1.8] x y
+    paint_box metal3 [expr {$x - 0.5}] $ys [expr {$x + 0.5}] $y
+    lassign [input_stage_wide_head XRSF R2 4 1.8] x y
+    paint_box metal4 [expr {$x - 1.5}] 194.0 [expr {$x - 0.3}] $y
+
+    # RF with f at the top and fb on Metal5 below Mf to the Cfb bottom plates
+    lassign [input_stage_wide_head XRF R1 3 0.9] x y
+    paint_box metal3 [expr {$x - 1.0}] [expr {$y - 0.2}] [expr {$x + 1.0}] [expr {$ys + 0.2}]
+    lassign [input_stage_wide_head XRF R2 5 0.9] x y
+    paint_box metal5 [expr {$x - 0.5}] 204.0 [expr {$x + 0.5}] $y
+    paint_box metal5 95.0 204.0 [expr {$x + 0.5}] 206.0
+
+    # Cy with gf on the bottom plates and y on the top plates
+    set cy [make_device cap_cmim w 20 l 20]
+    # XCY1 sits just above the y bus, so its top plate strap is short.
+    place_cell $cy XCY1 142.0 202.2
+    place_cell $cy XCY2 142.0 224.0
+    paint_box metal5 137.0 211.5 147.0 214.0
+    paint_box metal6 138.0 211.0 146.0 214.6
+    via_stack 5 6 142.0 188.2 1.2
+    paint_box metal6 141.18 187.4 142.82 193.1
+
+    # gf from the Mf gate to the Cy bottom plates
+    lassign [terminal_xy XMF G] gx gy
+    via_stack 2 5 $gx $gy 0.2
+    paint_box metal5 [expr {$gx - 0.2}] [expr {$gy - 0.4}] 132.0 [expr {$gy + 0.4}]
+
+    # RBF in two segments hanging from the Cy level, both ends at the bottom
+    set rbf [make_device rppd w 0.5 l 96.154 bar 0 guard 0]
+    place_cell $rbf XRBF_1 156.0 258.555
+    place_cell $rbf XRBF_2 158.0 258.555
+    lassign [input_stage_head XRBF_1 R2 5] x y
+    paint_box metal5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] 215.62
+    paint_box metal5 152.0 214.82 [expr {$x + 0.4}] 215.62
+    lassign [input_stage_head XRBF_1 R1 2] xa ya
+    lassign [input_stage_head XRBF_2 R1 2] xb yb
+    strap metal2 0.4 $xa $ya $xb $yb
+    lassign [input_stage_head XRBF_2 R2 3] x y
+    strap metal3 0.4 $x $y 161.5 $y
+}
+
+# RD and the two signal pins on the right edge
+proc input_stage_outputs {} {
+    set width $::input_stage_width
+
+    # d down the right side on Metal5, out on Metal4 at the pin height
+    paint_box metal5 164.5 119.5 171.5 174.5
+    paint_box via4 165.0 120.5 171.0 125.5
+    paint_box metal4 164.5 120.0 $width 126.0
+
+    # RD with its y head on the end of the y bus, vdd up to the rail on Metal3
+    place_cell [make_device rppd w 4 l 3.692 bar 0 guard 0] XRD 168.0 191.6
+    lassign [input_stage_wide_head XRD R1 3 1.8] x y
+    paint_box metal3 [expr {$x - 1.5}] $y [expr {$x + 1.5}] 312.0
+    lassign [input_stage_wide_head XRD R2 5 1.8] x y
+
+    # y to its pin on a narrow Metal4 line beside RD, since it carries no DC
+    paint_box metal4 [expr {$x + 1.5}] [expr {$y - 0.2}] [expr {$x + 2.9}] [expr {$y + 0.2}]
+    paint_box metal4 [expr {$x + 2.6}] [expr {$y - 0.2}] [expr {$x + 2.9}] 200.3
+    paint_box metal4 [expr {$x + 2.6}] 200.0 $width 200.3
+    paint_box metal4 [expr {$width - 2}] 200.0 $width 203.0
+
+    return [list \
+        [list y metal4 [expr {$width - 2}] 200 $width 203] \
+        [list d metal4 [expr {$width - 2}] 120 $width 126]]
+}
+
+proc draw_input_stage {} {
+    set width $::input_stage_width
+    input_stage_rails
+    input_stage_caps
+    input_stage_array
+
+    # x from the spine to the top plates of Cfb
+    paint_box metal6 93.0 178.5 [expr {$::input_stage_spine_x + 0.9}] 181.5
+
+    set pins [input_stage_bias]
+    input_stage_feedback
+    lappend pins {*}[input_stage_outputs]
+    lappend pins [list vss metal4 0 0 $width 8]
+    lappend pins [list vdd metal4 0 312 $width 320]
+    lappend pins [list in metal5 0 150 2 162]
+    return $pins
+}
+
+# auxiliary path
+# aux_path block of lna_core, the middle of the three core blocks
+
+# series rppd segments in a row, joined head to head on Metal2
+# Segment 0's bottom head is the chain's first end, the last segment's top head
+# the other end, so the count must be odd.
+proc aux_path_chain {name cell count x0 pitch yc} {
+    if {$count % 2 == 0} { error "$name: a chain needs an odd segment count" }
+    for {set k 0} {$k < $count} {incr k} {
+        place_cell $cell ${name}_$k [expr {$x0 + $k * $pitch}] $yc
+    }
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set head [expr {$k % 2 == 0 ? "R1" : "R2"}]
+        lassign [terminal_xy ${name}_$k $head] xa ya
+        lassign [terminal_xy ${name}_[expr {$k + 1}] $head] xb
+        paint_box metal2 [expr {$xa - 0.18}] [expr {$ya - 0.15}] [expr {$xb + 0.18}] [expr {$ya + 0.15}]
+    }
+    return [list [terminal_xy ${name}_0 R2] [terminal_xy ${name}_[expr {$count - 1}] R1]]
+}
+
+# Via1 and Via2 on every strip of a MOS, drains on one side of its centre line and sources on the other
+# The cells are drawn without their Metal2 stripes (viasrc 0 viadrn 0), which halves the
+# strip-to-strip coupling. The Metal2 pad is the minimum area (0.27 x 0.54 um), narrow enough
+# to stay off the gate poly, and it ends 0.215 um short of the gate rows.
+proc aux_path_strip_vias {instance nf drains_up offset} {
+    lassign [terminal $instance D0] x0 yc
+    lassign [terminal $instance S1] x1
+    set pitch [expr {$x1 - $x0}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set up [expr {($k % 2 == 0) == $drains_up}]
+        set y [expr {$up ? $yc + $offset : $yc - $offset}]
+        set x [expr {$x0 + $k * $pitch}]
+        paint_box metal2 [expr {$x - 0.135}] [expr {$up ? $y - 0.28 : $y - 0.26}] [expr {$x + 0.135}] [expr {$up ? $y + 0.26 : $y + 0.28}]
+        paint_box via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        paint_box via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# a row of Via2 along both heads of a 4 um rppd, for the DC current
+proc aux_path_head_vias {instance} {
+    foreach head {R1 R2} {
+        lassign [terminal_xy $instance $head] x y
+        paint_box via2 [expr {$x - 1.7}] [expr {$y - 0.1}] [expr {$x + 1.7}] [expr {$y + 0.1}]
+    }
+}
+
+# Metal2 pad over a narrow rppd head, so that a via stack can land on it
+proc aux_path_head_pad {x y} {
+    paint_box metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+proc draw_aux_path {} {
+    set width 100.4
+    set height 320.0
+
+    # device cells
+    set mos_cascode [make_device sg13_lv_nmos w 2 l 0.13 nf 40 guard 1 conn_gates 1 viasrc 0 viadrn 0]
+    set mos_follower [make_device sg13_lv_nmos w 2 l 0.13 nf 50 guard 1 conn_gates 1 viasrc 0 viadrn 0]
+    set load_unit [make_device rppd w 4 l 4.349 bar 0 guard 0]
+    set source_res [make_device rppd w 4 l 1.831 bar 0 guard 0]
+    set drive_res [make_device rppd w 4 l 3.583 bar 0 guard 0]
+    set filter_segment [make_device rppd w 0.5 l 26.224 bar 0 guard 0]
+    set gate_segment [make_device rppd w 0.5 l 27.473 bar 0 guard 0]
+    set cap_big [make_device cap_cmim w 30 l 30]
+    set cap_small [make_device cap_cmim w 20 l 20]
+
+    # cap grid
+    # Three columns at a 32.6 um pitch leave 1.4 um between Metal5 plates. The
+    # gaps carry the vss and bias lines on Metal2 and Metal3.
+    set column(A) 17.6
+    set column(B) 50.2
+    set column(C) 82.8
+    set row(1) 53.5
+    set row(2) 86.1
+    set row(3) 118.7
+    set row(4) 151.3
+    set row(5) 183.9
+    set row(8) 296.0
+    set gap_ab 33.9
+    set gap_bc 66.5
+
+    # supply rails
+    foreach {net y1 y2} {vss 0 8 vdd 312 320} {
+        paint_box metal3 0 $y1 $width $y2
+        paint_box metal4 0 $y1 $width $y2
+        paint_box via3 0.4 [expr {$y1 + 0.4}] [expr {$width - 0.4}] [expr {$y2 - 0.4}]
+    }
+
+    # filter caps next to the vss rail, bottom plates on vss
+    # CFAUX3 and CFAUX4 go to the top, next to Rb3, where the rows below have no room.
+    place_cell $cap_big XCFAUX1 $column(A) $row(1)
+    place_cell $cap_big XCFAUX2 $column(B) $row(1)
+    place_cell $cap_big XCFCAS1 $column(C) $row(1)
+    place_cell $cap_big XCFCAS2 $column(A) $row(2)
+    place_cell $cap_big XCFCAS3 $column(B) $row(2)
+    place_cell $cap_big XCFCAS4 $column(C) $row(2)
+    place_cell $cap_big XCFAUX4 $column(A) $row(8)
+    place_cell $cap_big XCFAUX3 $column(B) $row(8)
+
+    # Cd3 around the d pin row, bottom plates on d
+    place_cell $cap_big XCD31 $column(A) $row(3)
+    place_cell $cap_big XCD32 $column(B) $row(3)
+    place_cell $cap_big XCD33 $column(C) $row(3)
+    place_cell $cap_big XCD34 $column(A) $row(4)
+    place_cell $cap_big XCD35 $column(B) $row(4)
+    place_cell $cap_big XCD36 $column(A) $row(5)
+    place_cell $cap_big XCD37 $column(B) $row(5)
+
+    # C3 right above the y pin, to keep y and g3 short
+    place_cell $cap_small XC31 13.1 214.8
+    place_cell $cap_small XC32 13.1 237.4
+
+    # Metal5 bridges, vss plates
+    foreach {x1 y1 x2 y2} {
+        33.0 46.0 34.8 61.0   65.6 46.0 67.4 61.0
+        33.0 79.0 34.8 94.0   65.6 79.0 67.4 94.0
+        10.0 68.9 25.0 70.7   43.0 68.9 58.0 70.7   75.0 68.9 90.0 70.7
+        33.0 292.0 34.8 304.0
+    } {
+        paint_box metal5 $x1 $y1 $x2 $y2
+    }
+
+    # Metal5 bridges, d plates
+    foreach {x1 y1 x2 y2} {
+        33.0 119.0 34.8 127.0   65.6 119.0 67.4 127.0
+        33.0 146.0 34.8 156.0   33.0 178.0 34.8 188.0
+        10.0 134.1 25.0 135.9   43.0 134.1 58.0 135.9
+        10.0 166.7 25.0 168.5   43.0 166.7 58.0 168.5
+    } {
+        paint_box metal5 $x1 $y1 $x2 $y2
+    }
+
+    # Metal5 bridge, g3 plates
+    paint_box metal5 20.7 225.2 23.7 227.0
+
+    # TopMetal1 bridges
+    # vbf_aux (A1-B1, A8-B8), vbf_cas (C1-C2, A2-B2-C2), t3c (Cd3 group), y (C31-C32)
+    foreach {x1 y1 x2 y2} {
+        31.6 46.0 36.2 61.0
+        31.6 289.0 36.2 303.0
+        75.0 67.5 90.0 72.1
+        31.6 79.0 36.2 94.0   64.2 79.0 68.8 94.0
+        31.6 111.0 36.2 126.0   64.2 111.0 68.8 126.0
+        31.6 144.0 36.2 159.0   31.6 176.0 36.2 191.0
+        10.0 132.0 25.0 137.5   43.0 132.0 58.0 137.5
+        10.0 164.6 25.0 170.1   43.0 164.6 58.0 170.1
+        8.0 223.8 18.0 228.4
+    } {
+        paint_box metal6 $x1 $y1 $x2 $y2
+    }
+
+    # vss lines in the column gaps
+    # The A-B line carries M3's current from Rs3 and also reaches CFAUX3 and CFAUX4.
+    # The B-C line carries no DC and also ties the M2c rings.
+    paint_box metal3 [expr {$gap_ab - 1.2}] 0 [expr {$gap_ab + 1.2}] 304.0
+    paint_box metal3 [expr {$gap_bc - 0.5}] 0 [expr {$gap_bc + 0.1}] 166.0
+    foreach y {50.0 57.0 83.0 90.0} {
+        via_stack 3 5 $gap_ab $y 0.6
+        via_stack 3 5 [expr {$gap_bc - 0.2}] $y 0.4
+    }
+    foreach y {295.0 301.0} {
+        via_stack 3 5 $gap_ab $y 0.6
+    }
+
+    # bias filter resistors along the vss rail, next to their pins
+    # 288.462 um as 11 segments of 26.224 um, pin end at the bottom
+    lassign [aux_path_chain XRFAUX $filter_segment 11 6.0 1.2 22.0] aux_in aux_out
+    lassign [aux_path_chain XRFCAS $filter_segment 11 76.0 1.2 22.0] cas_in cas_out
+
+    # vbf_aux onto CFAUX1, then up the A-B gap to CFAUX3/4 and Rb3
+    lassign $aux_out x y
+    paint_box metal2 [expr {$x - 0.6}] [expr {$y - 0.2}] [expr {$x + 0.2}] 36.9
+    via_stack 2 6 [expr {$x - 0.4}] 36.6 0.4
+    paint_box metal6 [expr {$x - 1.3}] 35.8 [expr {$x + 0.5}] 39.6
+    paint_box metal2 [expr {$x - 0.6}] 36.3 [expr {$gap_ab + 0.3}] 36.9
+    paint_box metal2 [expr {$gap_ab - 0.3}] 36.3 [expr {$gap_ab + 0.3}] 278.9
+
+    # vbf_cas onto CFCAS1, then up the B-C gap to the M2c gates
+    lassign $cas_out x y
+    paint_box metal2 [expr {$x - 0.6}] [expr {$y - 0.2}] [expr {$x + 0.2}] 36.9
+    via_stack 2 6 [expr {$x - 0.4}] 36.6 0.4
+    paint_box metal6 [expr {$x - 1.3}] 35.8 [expr {$x + 0.5}] 39.6
+    set cas_line [expr {$gap_bc + 0.7}]
+    paint_box metal2 [expr {$cas_line - 0.2}] 36.3 [expr {$x - 0.6}] 36.9
+    paint_box metal2 [expr {$cas_line - 0.2}] 36.3 [expr {$cas_line + 0.2}] 165.8
+
+    # vb pins
+    lassign $aux_in x y
+    set pin_aux [list vb_aux metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {$y + 0.1}]]
+    lassign $cas_in x y
+    set pin_cas [list vb_cas metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {$y + 0.1}]]
+
+    # d trunk on Metal4, as wide as the pin, for M2's current
+    # It runs from the pin under the Cd3 plates of its own net and rises to M2c.
+    paint_box metal4 0 120.0 74.0 126.0
+    paint_box metal4 68.0 120.0 74.0 167.2
+
+    # d trunk up to the Cd3 plates at their Metal5 bridges
+    foreach x [list $gap_ab $gap_bc] {
+        paint_box via4 [expr {$x - 0.5}] 120.4 [expr {$x + 0.5}] 125.6
+    }
+
+    # M2c as two rows of 40 fingers, next to the s pin
+    # Row 1 has its drains up and row 2 its drains down, both unmirrored, so the
+    # s straps face each other and one Metal4 plate over them runs to the pin.
+    set xm 84.9
+    set y1 159.7
+    set y2 164.3
+    place_cell $mos_cascode XM2C_1 $xm $y1
+    place_cell $mos_cascode XM2C_2 $xm $y2
+    aux_path_strip_vias XM2C_1 40 1 0.6
+    aux_path_strip_vias XM2C_2 40 0 0.6
+    set x_left [expr {$xm - 10.2}]
+    set x_right [expr {$xm + 10.2}]
+
+    # s straps on the drain halves, kept inside the gate rows
+    foreach y [list [expr {$y1 + 0.6}] [expr {$y2 - 0.6}]] {
+        paint_box metal3 [expr {$x_left - 0.15}] [expr {$y - 0.2}] [expr {$xm + 10.6}] [expr {$y + 0.2}]
+        paint_box via3 [expr {$xm - 9.3}] [expr {$y - 0.1}] [expr {$xm + 10.5}] [expr {$y + 0.1}]
+    }
+
+    # s out to the pin on Metal4
+    # Metal4 follows the straps over the left half and widens to a plate over the right
+    # half, where the drain current adds up. It starts 1.4 um right of the d riser.
+    paint_box metal4 [expr {$xm - 9.5}] [expr {$y1 + 0.4}] $width [expr {$y1 + 0.8}]
+    paint_box metal4 [expr {$xm - 9.5}] [expr {$y2 - 0.8}] $width [expr {$y2 - 0.4}]
+    paint_box metal4 [expr {$xm - 2.0}] [expr {$y1 + 0.4}] $width [expr {$y2 - 0.4}]
+
+    # d plates over the source halves, joined by a spine on the riser
+    # The upper plate stops 1.4 um below the s connector to the loads.
+    paint_box metal3 68.5 156.0 [expr {$x_right + 0.3}] [expr {$y1 - 0.4}]
+    paint_box metal3 68.5 [expr {$y2 + 0.4}] [expr {$x_right + 0.3}] 166.2
+    paint_box metal3 68.5 156.0 74.0 167.2
+    paint_box via3 68.9 156.4 73.6 166.8
+
+    # M2c gates to vbf_cas from the outer gate rows
+    foreach {instance sign} {XM2C_1 -1 XM2C_2 1} {
+        lassign [terminal_xy $instance D0] - yc
+        set yg [expr {$yc + $sign * 1.22}]
+        paint_box metal2 [expr {$cas_line - 0.2}] [expr {$yg - 0.1}] [expr {$x_left + 0.1}] [expr {$yg + 0.1}]
+    }
+
+    # M2c rings to vss
+    # The tie runs on Metal1 to pass under the d spine. It sits on the source
+    # side of each ring, away from the Metal2 pad of drain strip 0.
+    foreach y [list [expr {$y1 - 0.4}] [expr {$y2 + 0.4}]] {
+        via_stack 1 2 [expr {$xm - 10.71}] $y 0.36
+        paint_box metal2 [expr {$xm - 10.89}] [expr {$y - 0.25}] [expr {$xm - 10.53}] [expr {$y + 0.25}]
+        paint_box metal1 [expr {$gap_bc - 0.5}] [expr {$y - 0.2}] [expr {$xm - 10.53}] [expr {$y + 0.2}]
+        via_stack 1 3 [expr {$gap_bc - 0.2}] $y 0.36
+    }
+
+    # RL1, RL2 and the bleed in one row above M2c, RL next to s
+    set yr 171.3
+    set x_bleed [expr {$xm - 4.0}]
+    place_cell $load_unit XRBLEED $x_bleed $yr
+    place_cell $load_unit XRL1 [expr {$xm + 2.0}] $yr
+    place_cell $load_unit XRL2 [expr {$xm + 8.0}] $yr
+    foreach instance {XRBLEED XRL1 XRL2} {
+        aux_path_head_vias $instance
+    }
+
+    # s from the RL feet down the right side, doubled on Metal4 for the RL current
+    lassign [terminal_xy XRL1 R2] - yh
+    set s_top [expr {$yh + 0.95}]
+    set s_left [expr {$xm + 0.1}]
+    set s_right [expr {$width - 1.9}]
+    foreach layer {metal3 metal4} {
+        paint_box $layer $s_left 167.6 $s_right $s_top
+        paint_box $layer [expr {$s_right - 2.0}] [expr {$y2 - 0.95}] $s_right $s_top
+    }
+    paint_box via3 [expr {$s_left + 0.3}] 167.9 [expr {$s_right - 0.3}] [expr {$s_top - 0.3}]
+    paint_box via3 [expr {$s_right - 1.7}] [expr {$y2 - 0.65}] [expr {$s_right - 0.3}] 167.9
+
+    # bleed foot onto the d spine
+    # The bleed current reaches the riser on Metal4 above the upper plate, clear of the s plate.
+    paint_box metal3 [expr {$x_bleed - 1.9}] 167.0 [expr {$x_bleed + 1.9}] $s_top
+    paint_box metal4 68.5 165.3 [expr {$x_bleed + 1.9}] 167.2
+    paint_box metal4 [expr {$x_bleed - 1.9}] 165.3 [expr {$x_bleed + 1.9}] $s_top
+    paint_box via3 73.9 165.5 [expr {$x_bleed + 1.6}] 166.0
+    paint_box via3 [expr {$x_bleed - 1.6}] 167.3 [expr {$x_bleed + 1.6}] [expr {$s_top - 0.3}]
+    # vdd bus over the load tops and trunk to the rail, on Metal3 and Metal4
+    lassign [terminal_xy XRL1 R1] - yt
+    set bus_top [expr {$yt + 4.7}]
+    set trunk_left [expr {$width - 9.0}]
+    set trunk_right [expr {$width - 2.0}]
+    paint_box metal3 [expr {$x_bleed - 2.0}] [expr {$yt - 0.35}] $trunk_right $bus_top
+    paint_box metal4 [expr {$x_bleed - 2.0}] [expr {$yt + 0.3}] $trunk_right $bus_top
+    paint_box via3 [expr {$x_bleed - 1.6}] [expr {$yt + 0.6}] [expr {$trunk_right - 0.4}] [expr {$bus_top - 0.4}]
+    paint_box metal3 $trunk_left $bus_top $trunk_right 312.0
+    paint_box metal4 $trunk_left $bus_top $trunk_right 312.0
+    paint_box via3 [expr {$trunk_left + 0.4}] $bus_top [expr {$trunk_right - 0.4}] 311.6
+
+    # M3 in its own isolated p-well, between C3 and Rs3/Rd3
+    set xf 51.0
+    set yf 236.5
+    place_cell $mos_follower XM3 $xf $yf
+    aux_path_strip_vias XM3 50 1 0.6
+    box [expr {$xf - 15.0}] [expr {$yf - 4.9}] [expr {$xf + 15.0}] [expr {$yf + 4.9}]
+    sg13g2::deep_nwell_draw
+    # n-well band inside the deep n-well edge, for an unbroken ring (nmosi.d)
+    paint_box nwell [expr {$xf - 15.0}] [expr {$yf - 4.9}] [expr {$xf - 14.1}] [expr {$yf + 4.9}]
+    paint_box nwell [expr {$xf + 14.1}] [expr {$yf - 4.9}] [expr {$xf + 15.0}] [expr {$yf + 4.9}]
+    paint_box nwell [expr {$xf - 15.0}] [expr {$yf - 4.9}] [expr {$xf + 15.0}] [expr {$yf - 4.0}]
+    paint_box nwell [expr {$xf - 15.0}] [expr {$yf + 4.0}] [expr {$xf + 15.0}] [expr {$yf + 4.9}]
+
+    # M3 drains to vdd
+    # The Metal3 strap stays below the g3 gate row, and the wide part of the
+    # vdd path is on Metal4.
+    set xl [expr {$xf - 12.75}]
+    set xr [expr {$xf + 12.75}]
+    paint_box metal3 [expr {$xl - 0.15}] [expr {$yf + 0.45}] [expr {$trunk_left + 0.5}] [expr {$yf + 0.95}]
+    paint_box metal3 [expr {$xr + 1.0}] [expr {$yf + 0.45}] [expr {$trunk_left + 0.5}] [expr {$yf + 3.5}]
+    paint_box metal4 [expr {$xl - 0.15}] [expr {$yf + 0.45}] [expr {$trunk_left + 0.5}] [expr {$yf + 3.5}]
+    paint_box via3 $xl [expr {$yf + 0.55}] [expr {$xr + 1.0}] [expr {$yf + 0.85}]
+    paint_box via3 [expr {$xr + 1.2}] [expr {$yf + 0.55}] [expr {$trunk_left + 0.3}] [expr {$yf + 3.3}]
+
+    # M3 sources to t3
+    paint_box metal3 [expr {$xl - 0.75}] [expr {$yf - 2.5}] [expr {$xr + 0.75}] [expr {$yf - 0.45}]
+
+    # p-well ring on the sources, n-well ring on vdd
+    via_stack 1 3 [expr {$xf - 13.26}] [expr {$yf - 1.0}] 0.36
+    via_stack 1 3 [expr {$xf + 13.26}] [expr {$yf - 1.0}] 0.36
+    via_stack 1 3 [expr {$xf + 15.03}] [expr {$yf + 1.5}] 0.4
+
+    # g3 from the C32 plate to the M3 gate row
+    # The pad clears the Metal2 pad of drain strip 0 by 0.25 um.
+    set yg [expr {$yf + 1.22}]
+    paint_box metal2 [expr {$xl - 1.15}] [expr {$yg - 0.25}] [expr {$xl - 0.45}] [expr {$yg + 0.25}]
+    paint_box metal2 [expr {$xl - 0.5}] [expr {$yg - 0.1}] [expr {$xl + 0.05}] [expr {$yg + 0.1}]
+    via_stack 2 5 [expr {$xl - 0.75}] $yg 0.4
+    paint_box metal5 23.0 [expr {$yg - 0.4}] [expr {$xl - 0.35}] [expr {$yg + 0.4}]
+    # Rs3 and Rd3 below M3, tops on one t3 bar
+    place_cell $source_res XRS3 40.0 215.805
+    place_cell $drive_res XRD3 47.0 214.93
+    foreach instance {XRS3 XRD3} {
+        aux_path_head_vias $instance
+    }
+    lassign [terminal_xy XRS3 R1] - yt
+    paint_box metal3 38.5 [expr {$yt - 0.5}] 48.5 [expr {$yt + 1.5}]
+    paint_box metal3 41.5 [expr {$yt - 0.5}] 45.5 [expr {$yf - 2.0}]
+
+    # Rs3 foot to the vss line
+    lassign [terminal_xy XRS3 R2] x y
+    paint_box metal3 [expr {$gap_ab}] [expr {$y - 1.3}] [expr {$x + 2.0}] [expr {$y + 0.7}]
+
+    # t3c from the Rd3 foot on TopMetal1 down onto XCD37
+    lassign [terminal_xy XRD3 R2] x y
+    via_stack 3 6 $x $y 0.4
+    paint_box metal6 [expr {$x - 0.9}] 198.0 [expr {$x + 0.9}] [expr {$y + 0.9}]
+
+    # Rb3 right above C32, 7 segments of 27.473 um, g3 end at the bottom
+    lassign [aux_path_chain XRB3 $gate_segment 7 6.0 1.2 264.3] rb_g3 rb_aux
+    lassign $rb_g3 x y
+    aux_path_head_pad $x $y
+    via_stack 2 5 $x $y 0.4
+    paint_box metal5 [expr {$x - 0.4}] 247.5 [expr {$x + 0.4}] [expr {$y + 0.2}]
+
+    # Rb3 top to the vbf_aux line
+    lassign $rb_aux x y
+    paint_box metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$gap_ab + 0.3}] [expr {$y + 0.6}]
+
+    # vbf_aux up to CFAUX4 and CFAUX3
+    via_stack 2 6 28.0 278.6 0.4
+    paint_box metal6 27.1 277.8 28.9 282.0
+
+    # y pin up to C31
+    paint_box metal4 0 200.0 4.3 203.0
+    via_stack 4 6 3.6 202.0 0.4
+    paint_box metal6 2.7 201.1 6.0 207.0
+
+    # internal net names
+    net_label g3 metal5 6.0 249.0
+    net_label t3 metal3 43.5 225.0
+    net_label t3c metal6 47.0 205.0
+    net_label vbf_aux metal2 [expr {$gap_ab}] 150.0
+    net_label vbf_cas metal2 $cas_line 150.0
+
+    return [list \
+        [list vss metal4 0 0 $width 8] \
+        [list vdd metal4 0 312 $width $height] \
+        [list y metal4 0 200 2 203] \
+        [list d metal4 0 120 2 126] \
+        [list s metal4 [expr {$width - 2}] 160 $width 164] \
+        $pin_aux $pin_cas]
+}
+
+# output stage
+# lna_core layout, output_stage block
+
+# Cap units sit on a grid of 8 columns and 9 rows. Slot (i, j) has its
+# centre at (output_stage_x i, output_stage_y j); neighbouring units on one
+# net are merged with Metal5 and TopMetal1 bridges across the gaps.
+proc output_stage_x {column} { expr {19.6 + 32.8 * $column} }
+proc output_stage_y {row} { expr {24.8 + 32.6 * $row} }
+
+# via regions over one rectangle, from metal level 'from' to 'to'
+proc output_stage_stack {from to x1 y1 x2 y2} {
+    for {set level $from} {$level < $to} {incr level} {
+        paint_box via$level $x1 $y1 $x2 $y2
+    }
+}
+
+proc draw_output_stage {} {
+    set width 266.4
+    set cap [make_device cap_cmim w 30 l 30]
+    # MB is drawn lean because its isolated p-well is o, so every gate shape
+    # over the well couples gb to o. The strips keep Metal1 only, the gates
+    # get one Metal1 row at the top, and the ring's top and bottom sides
+    # carry contacts and metal only over their middle 40 %, close to the
+    # least that LU.d1 allows. Without the bottom gate row the generator
+    # puts the ring too close to the gates (pSD.j), and set_y_to_guard moves
+    # it out by 0.1 um.
+    # l is left at the generator's default of 0.13 um because Magic crashes
+    # on placing a cell whose name runs past about 120 characters.
+    set mos [make_device sg13_lv_nmos w 2 nf 35 guard 1 conn_gates 1 \
+        viasrc 0 viadrn 0 viagate 0 botc 0 full_metal 0 tbcov 40 set_y_to_guard 0.32]
+    set bias_resistor [make_device rppd w 0.5 l 96.154 bar 0 guard 0]
+    set source_resistor [make_device rppd w 20 l 2.313 bar 0 guard 0]
+    set damping_resistor [make_device rppd w 20 l 1 bar 0 guard 0]
+
+    # cap slots: name, column, row, top net, bottom net
+    # Cb sits at the left edge where s enters, with MB in the column next to
+    # it so that gb stays short, and Cdec4 right above MB. Every decoupling
+    # array reaches the top row, so that its rppd hangs from the vdd rail.
+    # Cout takes the two right columns next to the out pin.
+    set slots {}
+    foreach {column row} {0 3 1 3 0 4 1 4} n {1 2 3 4} {
+        lappend slots [list XCB$n $column $row s gb]
+    }
+    foreach {column row} {0 0 1 0 0 1 1 1} n {1 2 3 4} {
+        lappend slots [list XCFBUF$n $column $row vbf_buf vss]
+    }
+    set n 0
+    foreach {column row} {0 5 1 5 0 6 1 6 0 7 1 7 2 7 3 7 0 8 1 8 2 8 3 8} {
+        lappend slots [list XCDEC1_[incr n] $column $row dec1 vss]
+    }
+    set n 0
+    foreach {column row} {3 0 3 1 3 2 3 3 3 4 3 5 3 6 4 4 4 5 4 6 4 7 4 8} {
+        lappend slots [list XCDEC2_[incr n] $column $row dec2 vss]
+    }
+    set n 0
+    foreach {column row} {5 1 5 2 5 3 5 4 5 5 5 6 5 7 5 8 6 7 7 7 6 8 7 8} {
+        lappend slots [list XCDEC3_[incr n] $column $row dec3 vss]
+    }
+    lappend slots [list XCDEC4_1 2 5 dec4 vss_buf] [list XCDEC4_2 2 6 dec4 vss_buf]
+    set n 0
+    foreach {column row} {6 1 7 1 6 2 7 2 6 3 7 3 7 4 6 5 7 5 6 6 7 6} {
+        lappend slots [list XCOUT[incr n] $column $row o out]
+    }
+
+    # cap units
+    foreach slot $slots {
+        lassign $slot name column row top bottom
+        place_cell $cap $name [output_stage_x $column] [output_stage_y $row]
+        set plate_net(metal6,$column,$row) $top
+        set plate_net(metal5,$column,$row) $bottom
+    }
+
+    # plate bridges between neighbours on one net
+    foreach key [array names plate_net] {
+        lassign [split $key ,] layer column row
+        set half [expr {$layer eq "metal5" ? 15.6 : 14.8}]
+        set x [output_stage_x $column]
+        set y [output_stage_y $row]
+        set x_next [output_stage_x [expr {$column + 1}]]
+        set y_next [output_stage_y [expr {$row + 1}]]
+        set own $plate_net($key)
+        set same {}
+        foreach {side dx dy} {right 1 0 up 0 1 diagonal 1 1} {
+            set other $layer,[expr {$column + $dx}],[expr {$row + $dy}]
+            dict set same $side [expr {[info exists plate_net($other)] && $plate_net($other) eq $own}]
+        }
+        if {[dict get $same right]} {
+            paint_box $layer [expr {$x + $half}] [expr {$y - $half}] [expr {$x_next - $half}] [expr {$y + $half}]
+        }
+        if {[dict get $same up]} {
+            paint_box $layer [expr {$x - $half}] [expr {$y + $half}] [expr {$x + $half}] [expr {$y_next - $half}]
+        }
+        if {[dict get $same right] && [dict get $same up] && [dict get $same diagonal]} {
+            paint_box $layer [expr {$x + $half}] [expr {$y + $half}] [expr {$x_next - $half}] [expr {$y_next - $half}]
+        }
+    }
+
+    # supply rails
+    foreach y1 {0 312} {
+        paint_box metal3 0 $y1 $width [expr {$y1 + 8}]
+        paint_box metal4 0 $y1 $width [expr {$y1 + 8}]
+        for {set x 2.0} {$x < $width - 4} {set x [expr {$x + 6.0}]} {
+            paint_box via3 $x [expr {$y1 + 1}] [expr {$x + 3}] [expr {$y1 + 7}]
+        }
+    }
+
+    # substrate tie under the vss rail
+    # This strip is the only p+ tap on the substrate, and every poly
+    # resistor takes its bulk from it.
+    paint_box psubdiff 2.0 2.4 [expr {$width - 2}] 3.6
+    paint_box psubdiffcont 2.2 2.8 [expr {$width - 2.2}] 3.2
+    for {set x 4.0} {$x < $width - 3} {set x [expr {$x + 12.0}]} {
+        # keep clear of the vb_buf strip
+        if {abs($x - 73.0) < 3} continue
+        via_stack 1 3 $x 3.0 0.4
+    }
+
+    # vss taps of the bottom-plate sheets
+    # CFBUF drops through a Metal4 spine in its column gap. Arrays 1 to 3
+    # share one sheet, tied down beside XCDEC2_1 and under XCDEC3_1.
+    paint_box metal4 35.0 0 37.0 73.0
+    paint_box via4 35.5 9.6 36.5 72.4
+    paint_box metal5 99.6 9.6 102.6 15.0
+    paint_box via4 99.9 9.9 102.1 14.7
+    paint_box metal4 99.6 0 102.4 15.0
+    set tie_x [output_stage_x 5]
+    paint_box metal5 [expr {$tie_x - 3.5}] 38.0 [expr {$tie_x + 3.5}] 42.0
+    paint_box via4 [expr {$tie_x - 3.2}] 38.3 [expr {$tie_x + 3.2}] 41.7
+    paint_box metal4 [expr {$tie_x - 3.5}] 0 [expr {$tie_x + 3.5}] 42.0
+
+    # s enters at the left edge onto the Cb top plates
+    paint_box metal4 0 160 3.0 164
+    paint_box via4 0.9 160.4 2.7 163.6
+    paint_box via5 1.1 160.5 2.5 163.5
+    paint_box metal6 0.6 160.0 5.2 164.0
+
+    # bias filter resistors
+    # RFBUF is three segments and RBB one, all of the same length, placed as
+    # a meander from vb_buf (top of the first) to gb (top of the last).
+    set segment_y 58.5
+    foreach x {76.0 78.0 80.0 82.0} name {XRFBUF_1 XRFBUF_2 XRFBUF_3 XRBB} {
+        place_cell $bias_resistor $name $x $segment_y
+        foreach head {R1 R2} {
+            lassign [terminal_xy $name $head] hx hy
+            paint_box metal2 [expr {$hx - 0.25}] [expr {$hy - 0.25}] [expr {$hx + 0.25}] [expr {$hy + 0.25}]
+        }
+    }
+    lassign [terminal_xy XRFBUF_1 R1] - top_y
+    lassign [terminal_xy XRFBUF_1 R2] - bottom_y
+    strap metal2 0.5 76.0 $bottom_y 78.0 $bottom_y
+    strap metal2 0.5 78.0 $top_y 80.0 $top_y
+    strap metal2 0.5 80.0 $bottom_y 82.0 $bottom_y
+
+    # vb_buf strip down under the vss rail
+    paint_box metal2 72.5 0 73.5 [expr {$top_y + 0.25}]
+    strap metal2 0.5 73.0 $top_y 76.0 $top_y
+
+    # vbf_buf up to the CFBUF top plates
+    paint_box metal2 79.75 [expr {$bottom_y - 0.25}] 89.0 [expr {$bottom_y + 0.4}]
+    paint_box metal2 86.0 [expr {$bottom_y - 0.25}] 89.0 14.6
+    output_stage_stack 2 5 86.2 11.0 88.8 14.4
+    paint_box via5 86.3 11.1 88.7 14.3
+    paint_box metal6 66.0 10.4 89.4 14.9
+
+    # MB, four rows of 35 fingers next to Cb
+    # Without the bottom gate row the strips sit below the cell origin, and
+    # the straps follow them.
+    set mb_x [output_stage_x 2]
+    set pitch 0.51
+    set first_strip [expr {$mb_x - 8.925}]
+    set last_strip [expr {$first_strip + 35 * $pitch}]
+    set rows {146.6 150.6 154.6 158.6}
+    set gate_y [expr {[lindex $rows 0] + 2.0}]
+    # The straps sit 0.6 um either side of the strip centre, near the strip
+    # ends, to keep drain and source apart. They are 0.5 um wide because the
+    # stripes now take the current off at three places only.
+    set strap_offset 0.6
+    set connector_x1 [expr {$mb_x - 10.15}]
+    set connector_x2 [expr {$mb_x - 9.75}]
+    foreach y $rows n {0 1 2 3} {
+        place_cell $mos XMB_$n $mb_x $y
+        set strip_y [lindex [terminal XMB_$n D0] 1]
+        set drain_y [expr {$strip_y + $strap_offset}]
+        set source_y [expr {$strip_y - $strap_offset}]
+        for {set k 0} {$k <= 35} {incr k} {
+            set x [expr {$first_strip + $k * $pitch}]
+            if {$k % 2 == 0} { via_stack 1 3 $x $drain_y 0.2 } else { via_stack 1 3 $x $source_y 0.2 }
+        }
+        strap metal3 0.5 [expr {$mb_x - 9.0}] $drain_y [expr {$mb_x + 9.0}] $drain_y
+        strap metal3 0.5 [expr {$mb_x - 9.0}] $source_y [expr {$mb_x + 9.435}] $source_y
+
+        # bulk ring to the sources
+        via_stack 1 3 [expr {$mb_x + 9.435}] $source_y 0.36
+        paint_box metal2 $last_strip [expr {$source_y - 0.2}] [expr {$mb_x + 9.435}] [expr {$source_y + 0.2}]
+
+        # gate row to the connector
+        # The Metal1 gate row is only 0.16 um tall, so the via sits on a pad
+        # at its left end.
+        paint_box metal1 [expr {$mb_x - 9.15}] [expr {$y + 1.02}] [expr {$mb_x - 8.75}] [expr {$y + 1.30}]
+        paint_box via1 [expr {$mb_x - 9.05}] [expr {$y + 1.06}] [expr {$mb_x - 8.85}] [expr {$y + 1.26}]
+        paint_box metal2 $connector_x1 [expr {$y + 1.02}] [expr {$mb_x - 8.75}] [expr {$y + 1.30}]
+    }
+    paint_box metal2 $connector_x1 [expr {[lindex $rows 0] + 1.02}] $connector_x2 [expr {[lindex $rows end] + 1.30}]
+    paint_box via2 [expr {$connector_x1 + 0.1}] [expr {$gate_y - 0.15}] [expr {$connector_x2 - 0.1}] [expr {$gate_y + 0.15}]
+
+    # drain and source stripes on Metal4
+    # Two drain stripes at the sides run up under the Cdec4 and array 1
+    # plates into the vdd rail, and one wide source stripe in the middle runs
+    # down to the o bar. Three stripes with 1.3 um gaps couple far less o to
+    # vdd than eight narrow ones.
+    set o_bottom 135.0
+    set drain_stripes [list [expr {$mb_x - 6.95}] [expr {$mb_x + 6.95}]]
+    foreach x $drain_stripes {
+        paint_box metal4 [expr {$x - 1.75}] [expr {[lindex $rows 0] + 0.155}] [expr {$x + 1.75}] 313.0
+        foreach n {0 1 2 3} {
+            set drain_y [expr {[lindex [terminal XMB_$n D0] 1] + $strap_offset}]
+            paint_box via3 [expr {$x - 1.5}] [expr {$drain_y - 0.1}] [expr {$x + 1.5}] [expr {$drain_y + 0.1}]
+        }
+    }
+    paint_box metal4 [expr {$mb_x - 3.9}] $o_bottom [expr {$mb_x + 3.9}] [expr {[lindex $rows end] - 0.345}]
+    foreach n {0 1 2 3} {
+        set source_y [expr {[lindex [terminal XMB_$n D0] 1] - $strap_offset}]
+        paint_box via3 [expr {$mb_x - 3.6}] [expr {$source_y - 0.1}] [expr {$mb_x + 3.6}] [expr {$source_y + 0.1}]
+    }
+
+    # isolated p-well: deep n-well box with an n-well band inside its edge
+    set well_x1 [expr {$mb_x - 11.2}]
+    set well_x2 [expr {$mb_x + 11.2}]
+    set well_y1 [expr {[lindex $rows 0] - 4.9}]
+    set well_y2 [expr {[lindex $rows end] + 4.9}]
+    box $well_x1 $well_y1 $well_x2 $well_y2
+    sg13g2::deep_nwell_draw
+    paint_box nwell $well_x1 $well_y1 [expr {$well_x1 + 0.9}] $well_y2
+    paint_box nwell [expr {$well_x2 - 0.9}] $well_y1 $well_x2 $well_y2
+    paint_box nwell $well_x1 $well_y1 $well_x2 [expr {$well_y1 + 0.9}]
+    paint_box nwell $well_x1 [expr {$well_y2 - 0.9}] $well_x2 $well_y2
+
+    # n-tap ring to the drain stripes (vdd)
+    foreach x $drain_stripes {
+        via_stack 1 4 $x [expr {$well_y2 + 0.03}] 0.4
+    }
+
+    # gb: tab on the Cb bottom plates down to the MB gate strap
+    paint_box metal5 67.5 [expr {$gate_y - 2.2}] 72.6 [expr {$gate_y + 2.2}]
+    output_stage_stack 3 5 68.5 [expr {$gate_y - 1.7}] 72.0 [expr {$gate_y + 1.7}]
+    paint_box metal3 68.3 [expr {$gate_y - 0.3}] $connector_x2 [expr {$gate_y + 0.3}]
+
+    # gb from the top of RBB onto the lower corner of the Cb bottom plates
+    paint_box metal2 81.75 [expr {$top_y - 0.25}] 82.25 108.9
+    paint_box via2 81.85 108.3 82.15 108.7
+    paint_box metal3 69.0 108.1 82.3 108.9
+    paint_box metal3 68.1 107.3 71.1 110.1
+    paint_box metal4 68.1 107.3 71.1 110.1
+    output_stage_stack 3 5 68.3 107.5 70.9 109.9
+    paint_box metal5 67.5 107.2 71.2 110.2
+
+    # o: source bar and RsB right under MB
+    # RsB sits right under the source bar, so the buffer's DC loop stays short.
+    paint_box metal4 [expr {$mb_x - 9.6}] $o_bottom [expr {$mb_x + 9.6}] 140.6
+    place_cell $source_resistor XRSB $mb_x 131.0
+    lassign [terminal_xy XRSB R1] - r1_y
+    lassign [terminal_xy XRSB R2] - r2_y
+    paint_box via2 [expr {$mb_x - 9.6}] [expr {$r1_y - 0.1}] [expr {$mb_x + 9.6}] [expr {$r1_y + 0.1}]
+    paint_box metal3 [expr {$mb_x - 9.8}] [expr {$r1_y - 0.25}] [expr {$mb_x + 9.8}] 137.0
+    paint_box via3 [expr {$mb_x - 9.6}] 135.2 [expr {$mb_x + 9.6}] 136.8
+
+    # o line to the Cout top plates
+    # It carries only the signal current, runs on Metal3 under vss plates
+    # and climbs to TopMetal1 in the empty Cout slot.
+    set landing_x [output_stage_x 6]
+    paint_box metal3 [expr {$mb_x - 9.8}] 136.0 [expr {$landing_x - 2.0}] 143.0
+    paint_box metal3 [expr {$landing_x - 14.4}] 136.0 [expr {$landing_x - 2.0}] 152.0
+    output_stage_stack 3 5 [expr {$landing_x - 14.0}] 143.0 [expr {$landing_x - 2.8}] 151.6
+    paint_box via5 [expr {$landing_x - 13.4}] 143.5 [expr {$landing_x - 3.4}] 151.0
+
+    # TopMetal1 cross in the empty slot, joining the Cout units around it
+    # Off the MIM, TopMetal1 wider than 30 um needs slits, so the slot is
+    # not filled.
+    set landing_y [output_stage_y 4]
+    paint_box metal6 [expr {$landing_x - 14.4}] [expr {$landing_y - 20.0}] [expr {$landing_x - 2.4}] [expr {$landing_y + 18.0}]
+    paint_box metal6 [expr {$landing_x - 14.4}] [expr {$landing_y - 5.0}] [expr {$landing_x + 18.0}] [expr {$landing_y + 5.0}]
+
+    # vss_buf: RsB foot, trunk to the pin and the Cdec4 bottom plates
+    # The trunk runs under XCDEC2_4 and through the empty slots at the
+    # bottom. It is kept wide, on Metal3 and Metal4 where it can be, because
+    # its resistance adds to RsB and so lowers the buffer current.
+    set trunk_x1 136.0
+    set trunk_x2 165.0
+    paint_box via2 [expr {$mb_x - 9.6}] [expr {$r2_y - 0.1}] [expr {$mb_x + 9.6}] [expr {$r2_y + 0.1}]
+    paint_box metal3 [expr {$mb_x - 9.8}] 110.0 $trunk_x2 [expr {$r2_y + 0.25}]
+    paint_box metal3 $trunk_x1 10.0 $trunk_x2 [expr {$r2_y + 0.25}]
+    paint_box metal3 $trunk_x1 10.0 [expr {$width - 2.4}] 38.0
+    paint_box metal4 [expr {$mb_x - 9.8}] 110.0 $trunk_x2 128.6
+    paint_box via3 [expr {$mb_x - 9.4}] 110.4 [expr {$trunk_x2 - 0.4}] 128.2
+    paint_box metal4 $trunk_x1 10.0 $trunk_x2 128.6
+    paint_box via3 [expr {$trunk_x1 + 0.4}] 10.4 [expr {$trunk_x2 - 0.4}] 128.2
+    foreach {x1 x2} [list $trunk_x2 [expr {$tie_x - 7.5}] [expr {$tie_x + 7.5}] [expr {$width - 2.0}]] {
+        paint_box metal4 $x1 10.0 $x2 38.0
+        paint_box via3 [expr {$x1 + 0.4}] 10.4 [expr {$x2 - 0.4}] 37.6
+    }
+    paint_box metal4 [expr {$width - 2.0}] 20.0 $width 40.0
+
+    # Cdec4 bottom plates, up past the right side of MB
+    paint_box metal4 96.6 121.2 100.6 172.0
+    paint_box metal5 96.6 168.6 100.6 172.4
+    paint_box via4 96.9 168.9 100.3 172.0
+
+    # out: Cout bottom plates to the right edge
+    paint_box metal5 264.8 150.0 $width 162.0
+
+    # Cdec4 damping resistor between MB and Cdec4
+    # Its bottom head takes vdd from the drain stripes, and its top head
+    # climbs to TopMetal1 at the left end, clear of the stripes.
+    set damping_y 167.0
+    place_cell $damping_resistor XRDEC4 $mb_x $damping_y
+    lassign [terminal_xy XRDEC4 R1] - r1_y
+    lassign [terminal_xy XRDEC4 R2] - r2_y
+    paint_box via2 [expr {$mb_x - 9.6}] [expr {$r2_y - 0.1}] [expr {$mb_x + 9.6}] [expr {$r2_y + 0.1}]
+    paint_box metal3 [expr {$mb_x - 9.8}] 164.6 [expr {$mb_x + 9.8}] [expr {$r2_y + 0.2}]
+    foreach x $drain_stripes {
+        paint_box via3 [expr {$x - 1.5}] 164.8 [expr {$x + 1.5}] [expr {$r2_y}]
+    }
+    paint_box via2 [expr {$mb_x - 9.6}] [expr {$r1_y - 0.1}] [expr {$mb_x + 9.6}] [expr {$r1_y + 0.1}]
+    paint_box metal3 69.8 [expr {$r1_y - 0.2}] [expr {$mb_x + 9.8}] 171.0
+    output_stage_stack 3 5 70.0 [expr {$r1_y}] 74.0 170.8
+    paint_box via5 70.5 168.1 73.5 170.5
+    paint_box metal6 69.9 167.6 74.1 174.0
+
+    # damping resistors of arrays 1 to 3 under the vdd rail
+    # Each rppd drops its top head into the rail and lifts its bottom head
+    # to TopMetal1, which runs down onto its array's top plates.
+    set damping_y 306.4
+    foreach {name x} [list XRDEC1 [output_stage_x 1] XRDEC2 [output_stage_x 4] XRDEC3 [output_stage_x 6]] {
+        place_cell $damping_resistor $name $x $damping_y
+        lassign [terminal_xy $name R1] - r1_y
+        lassign [terminal_xy $name R2] - r2_y
+        paint_box via2 [expr {$x - 9.6}] [expr {$r1_y - 0.1}] [expr {$x + 9.6}] [expr {$r1_y + 0.1}]
+        paint_box metal3 [expr {$x - 9.8}] [expr {$r1_y - 0.2}] [expr {$x + 9.8}] 313.0
+        paint_box via2 [expr {$x - 9.6}] [expr {$r2_y - 0.1}] [expr {$x + 9.6}] [expr {$r2_y + 0.1}]
+        paint_box metal3 [expr {$x - 9.8}] [expr {$damping_y - 3.0}] [expr {$x + 9.8}] [expr {$r2_y + 0.2}]
+        output_stage_stack 3 5 [expr {$x - 9.6}] [expr {$damping_y - 2.8}] [expr {$x + 9.6}] [expr {$damping_y - 1.2}]
+        paint_box via5 [expr {$x - 9.2}] [expr {$damping_y - 2.7}] [expr {$x + 9.2}] [expr {$damping_y - 1.3}]
+        paint_box metal6 [expr {$x - 9.8}] 300.0 [expr {$x + 9.8}] [expr {$damping_y - 0.8}]
+    }
+
+    # internal net names, for reading the extracted netlist
+    net_label gb metal3 75.0 108.5
+    net_label o metal4 $mb_x 137.8
+    net_label vbf_buf metal6 80.0 12.6
+    net_label dec4 metal6 72.0 172.0
+    foreach net {dec1 dec2 dec3} x [list [output_stage_x 1] [output_stage_x 4] [output_stage_x 6]] {
+        net_label $net metal6 $x 302.0
+    }
+
+    return [list \
+        [list vss metal4 0 0 $width 8] \
+        [list vdd metal4 0 312 $width 320] \
+        [list s metal4 0 160 2 164] \
+        [list out metal5 [expr {$width - 2}] 150 $width 162] \
+        [list vss_buf metal4 [expr {$width - 2}] 20 $width 40] \
+        [list vb_buf metal2 72.5 0 73.5 [expr {$top_y + 0.25}]]]
+}
+
+# the core
+# blocks, each in a cell of its own
+set pins [dict create]
+foreach block {input_stage aux_path output_stage} {
+    load $block
+    dict set pins $block [draw_$block]
+    save $block
+}
+
+# block widths from their vdd rails
+proc block_width {block} {
+    foreach pin [dict get $::pins $block] {
+        lassign $pin net layer x1 y1 x2 y2
+        if {$net eq "vdd" && $layer eq "metal4"} { return $x2 }
+    }
+    error "$block has no vdd rail on metal4"
+}
+
+# floor plan, left to right with 6 um channels
+set gap 6.0
+set origin(input_stage) 0.0
+set origin(aux_path) [expr {[block_width input_stage] + $gap}]
+set origin(output_stage) [expr {$origin(aux_path) + [block_width aux_path] + $gap}]
+set width [expr {$origin(output_stage) + [block_width output_stage]}]
+
+load lna_core
+foreach block {input_stage aux_path output_stage} {
+    place_cell $block X[string toupper $block] $origin($block) 0
+}
+
+# pin of a block in core coordinates
+proc block_pin {block net {layer ""}} {
+    foreach pin [dict get $::pins $block] {
+        lassign $pin name metal x1 y1 x2 y2
+        if {$name eq $net && ($layer eq "" || $layer eq $metal)} {
+            set x0 $::origin($block)
+            return [list $metal [expr {$x0 + $x1}] $y1 [expr {$x0 + $x2}] $y2]
+        }
+    }
+    error "$block has no pin $net $layer"
+}
+
+# rails across the channels, Metal3 and Metal4
+foreach {left right} {input_stage aux_path aux_path output_stage} {
+    set x1 [expr {$origin($left) + [block_width $left] - 1.0}]
+    set x2 [expr {$origin($right) + 1.0}]
+    foreach {y1 y2} {0 8 312 320} {
+        paint_box metal3 $x1 $y1 $x2 $y2
+        paint_box metal4 $x1 $y1 $x2 $y2
+    }
+}
+
+# TopMetal2 rails over the whole core, stacked down at each channel and at both ends
+foreach {y1 y2} {0 8 312 320} {
+    paint_box metal7 0 $y1 $width $y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    foreach x [list 4.0 [expr {$origin(aux_path) - $gap / 2.0}] [expr {$origin(output_stage) - $gap / 2.0}] [expr {$width - 4.0}]] {
+        via_stack 4 7 $x $y 3.4
+        # TopMetal1 must reach 0.42 um past TopVia1 (TV1.d)
+        paint_box metal6 [expr {$x - 2.2}] [expr {$y - 2.2}] [expr {$x + 2.2}] [expr {$y + 2.2}]
+    }
+}
+
+# signals across the channels on Metal4
+foreach {net left right} {y input_stage aux_path d input_stage aux_path s aux_path output_stage} {
+    lassign [block_pin $left $net metal4] - x1 y1 - y2
+    lassign [block_pin $right $net metal4] - - - x2 -
+    paint_box metal4 [expr {$x1}] $y1 $x2 $y2
+}
+
+# ports
+port_label vdd metal7 0 312 $width 320
+port_label vss metal7 0 0 $width 8
+foreach {net block} {in input_stage vb_in input_stage vb_fb input_stage vb_aux aux_path vb_cas aux_path
+                     out output_stage vss_buf output_stage vb_buf output_stage} {
+    lassign [block_pin $block $net] layer x1 y1 x2 y2
+    port_label $net $layer $x1 $y1 $x2 $y2
+}
+
+save lna_core
+gds write lna_core.raw.gds
+puts "LAYOUT DONE"
