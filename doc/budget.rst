@@ -6,9 +6,13 @@ s and moves the sum itself to d, the source of the cascode M2c. M2 sinks its
 signal current from d, M3's follower drives Rd3 and Cd3 into d, and an rppd
 bleed from vdd to d carries 3.3 mA of M2's current past RL. The three
 followers (Mf, M3, MB) sit in the kit's isolated p-well with their bulk on
-their source. Every figure on this page comes from ``make record``: the ``op``
-bench (runs/op), the ``probe`` bench (runs/probe), ``nfcheck`` at tt and
-ss_hot (runs/nfcheck) and the whole sign-off run (runs/signoff).
+their source. Every figure on this page is of the schematic core, with the
+estimated wire loads and the well junctions it then carried, from ``make
+record`` on the sources of the last commit before the core was drawn
+(6db43c4): the ``op`` bench (runs/op), the ``probe`` bench (runs/probe),
+``nfcheck`` at tt and ss_hot (runs/nfcheck) and the whole sign-off run
+(runs/signoff). Those folders now hold the runs of the drawn core, and the
+README's layout section sets the two side by side.
 
 Branches at tt
 --------------

@@ -281,3 +281,101 @@ Third review: the first netlist and revision 2
      - Every filter is 0.8 to 0.92 us.
      - ``func``: settle_us 7.22 us worst (ss_cold)
      - holds
+
+Layout of lna_core
+------------------
+
+The drawn core was extracted by Magic (capacitance only) and every bench was
+run on it. Wiring capacitances are the sums of the extraction's Cw elements
+per pair of nets, node capacitances are from the ``probe`` bench at 5 GHz and
+tt, and row figures are from runs/signoff unless another run is named. The
+first drawing's figures are in runs/attempts/layout-first-drawing. Each
+finding has a note in doc/failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Now
+   * - L1
+     - Node y of the first drawing carried 353 fF (218 fF on the schematic),
+       its pole fell from 6.3 to 3.9 GHz and S21 at tt to 1.26 dB. The
+       generator's Metal2 stripe on every source and drain strip doubles the
+       strip coupling (0.534 against 0.274 fF a gap), and the y tracks ran
+       beside the gate rows (y wiring 112.6 fF in all).
+     - serious
+     - Metal1 alone on the strips of every MOS, M1/M2 units with gate
+       contacts on one end and contacts over half the finger, y on Metal5
+       tracks one level above a vss sheet. y wiring 57.6 fF, y 298 fF
+       (pole 4.9 GHz).
+     - ``probe``; ``sparam`` S21 2.93 dB at tt
+     - open under s21
+   * - L2
+     - Node x of the first drawing: x to y 14.7 fF (about 80 fF through the
+       Miller gain), x to d 37.8 fF in the M1/M2 array, and 98 fF from the
+       top plates of Cin and Cfb. S11 -6.4 dB at tt.
+     - serious
+     - Every y and d track crosses x with vss between: x to y 3.0 fF, x to d
+       7.3 fF, x to vss 84 fF. The ladder was retuned for the drawn core
+       (L1 2.0 nH, Cp 0.49 pF).
+     - ``sparam``: S11 -8.09 dB worst (ss_hot); runs/attempts/match-schematic-ladder
+     - holds
+   * - L3
+     - Node s of the first drawing carried 487 fF (332 fF on the schematic).
+       M2c's own strips coupled s to d by 48.8 fF, and MB's gate rows over
+       its own isolated p-well coupled gb to o by 67.6 fF. At RF gb follows
+       s through Cb, so gb's load and the Cb bottom plates (40 fF) sit on s.
+     - serious
+     - M2c with Metal1-only strips and its drain and source straps 0.8 um
+       apart (s to d 27.4 fF). MB with one gate row, ring contacts trimmed
+       and the ring moved out (gb to o 23.8 fF). s 442 fF, pole 2.8 GHz.
+     - ``probe``; ``func`` gain 8.55 dB at ss_hot
+     - open under s21, function_corners
+   * - L4
+     - Magic extracts no isolated p-well junction, and signoff refuses to
+       extract a schematic that holds the kit's isolbox device.
+     - minor
+     - The isolbox devices left the schematic and LVS checks each follower's
+       bulk on its source. On the schematic they were worth 0.19 dB of S21 at
+       tt, which the extracted figures lack.
+     - runs/well-junction
+     - noted
+   * - L5
+     - Magic's GDS puts EXTBlock only round the rppd heads, so the kit's deck
+       and LVS see no resistor.
+     - serious
+     - ``tools/extblock.py`` adds EXTBlock over every rppd body and head,
+       grown by 0.18 um, in ``make layout``.
+     - ``drc`` and ``lvs`` of signoff/lna_core.toml
+     - holds
+   * - L6
+     - The extraction names every finger as a device of its own, so benches
+       that probe ``@n.xtop.xcore.xm2...`` stopped, and nfcheck's groups
+       missed the bias resistors drawn as segments in series.
+     - serious
+     - ``benches/fingers.tcl`` sums each probe over the fingers of its
+       group. ``tools/coregroups.tcl`` joins resistors through wiring-only
+       nodes into one chain. Both are tested (tests/fingerdeck.test,
+       tests/nfclosed.test).
+     - ``func``, ``iip3``, ``op``, ``nfcheck`` at every corner
+     - holds
+   * - L7
+     - The NF of the drawn core at tt is 5.79 dB (4.92 dB on the schematic
+       core), because the lower gain to s at 5 GHz lets M2c, MB and RsB add
+       more, and all 30 mismatch samples miss.
+     - serious
+     - None beyond L1 to L3. A revision of the core would have to budget the
+       measured device and plate capacitances.
+     - ``noise``; nf_mismatch 6.08 dB
+     - open under nf, nf_mismatch
+   * - L8
+     - K in the package fell from 1.135 to 1.078 (ff_cold).
+     - minor
+     - None needed. The margin is kept in view.
+     - ``package``: package_rollett_k 1.078
+     - holds

@@ -2,7 +2,7 @@
 
 A wideband noise-cancelling low-noise amplifier for GNSS and cellular receivers on IHP SG13G2. It covers 0.6 to 5 GHz from one 1.2 V supply (1.08 to 1.32 V, -40 to 125 C) with a 50 ohm input and output. The input is a resistive-feedback common-source stage whose feedback resistor is driven by a source follower on the main drain, so a larger feedback resistor still matches 50 ohm. An auxiliary path senses the input with a common-source device and the main drain with a second follower, and sums them at one node where the input device's noise cancels. A source follower drives the output, and a constant-gm reference with start-up and a two-bit trim biases every gate through RC-filtered lines. Everything is sg13_lv MOS, rppd, rsil and cap_cmim, in hand-written SPICE.
 
-This is revision 2 of the transistor netlist, a schematic signed off at tt, ss_cold, ss_hot and ff_cold. It meets S11, IIP3, supply rejection, power, NF over mismatch, stability bare and in a package, start-up and the function of the whole circuit at every corner. S21 at the band edge and NF at 125 C miss, and so do S21 over mismatch and the branch-share row of the bias. Each miss is listed below and in `signoff/pending`, with the recorded attempts in `runs/attempts/`.
+This is revision 2 of the transistor netlist with lna_core drawn in Magic. Every row is simulated on the core as Magic extracts it from the layout, with lna_bias and lna_match as schematics, at tt, ss_cold, ss_hot and ff_cold. The drawn core meets S11, IIP3, supply rejection, power, stability bare and in a package, start-up and the function of the whole circuit at tt. The wiring and device parasitics of the drawing cost 3.7 dB of S21 at the band edge, so S21, NF, both mismatch rows and the 2 GHz gain at ss_hot miss, as does the branch-share row of the bias. Each miss is listed below and in `signoff/pending`, with the recorded attempts in `runs/attempts/`.
 
 ## Block diagram
 
@@ -27,7 +27,7 @@ This is revision 2 of the transistor netlist, a schematic signed off at tt, ss_c
 | `lna_core` | `spice/lna_core.spice` | in out vdd vss vss_buf vb_in vb_fb vb_aux vb_cas vb_buf |
 | `lna_bias` | `spice/lna_bias.spice` | vdd vss trim1 trim0 vb_in vb_fb vb_aux vb_cas vb_buf |
 
-The summing node is d, the source of the cascode M2c. M2 sinks its signal current from d, and M3's follower drives Rd3 and Cd3 into d. RL loads s, and the bleed Rbleed carries 3.3 mA of M2's current from vdd straight into d, so that s keeps room for M2c at 1.08 V. The three followers sit in the kit's isolated p-well with their bulk on their source, which raises their gain. One such follower was drawn with the kit's Magic generators, passed KLayout's DRC and matched in netgen with the bulk on the source. The schematic carries each well's junction with the kit's `isolbox` device. Every replica leg of `lna_bias` mixes Iref with a Vgs/R current, whose tempcos cancel, so each leg holds 88 to 96 percent of its tt current at the slow corners.
+The summing node is d, the source of the cascode M2c. M2 sinks its signal current from d, and M3's follower drives Rd3 and Cd3 into d. RL loads s, and the bleed Rbleed carries 3.3 mA of M2's current from vdd straight into d, so that s keeps room for M2c at 1.08 V. The three followers sit in the kit's isolated p-well with their bulk on their source, which raises their gain, and LVS checks the bulk on the source. Magic extracts no well junction, so neither the schematic nor the extraction carries it (see the layout section). Every replica leg of `lna_bias` mixes Iref with a Vgs/R current, whose tempcos cancel, so each leg holds 88 to 96 percent of its tt current at the slow corners.
 
 vss_buf is the ground of the output buffer's sink RsB and is tied to vss on the board. In a package both ground pins must be downbonded to the exposed paddle, because with bond wires of 1 nH on the grounds K falls below 1 near 7 GHz (`doc/failures/package-instability.rst`).
 
@@ -35,49 +35,83 @@ The trim pins are static CMOS levels. Code `10` (trim1 high, trim0 low) is the m
 
 ## Results
 
-All figures are from the schematic netlists (no layout yet), at mid code, from the whole sign-off run recorded in `runs/signoff` (`make record`). Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 125 C, wcs) and ff_cold (1.32 V, -40 C, bcs). Mismatch rows take 30 fixed-seed samples at tt.
+All figures are at mid code, from the whole sign-off run recorded in `runs/signoff` (`make record`), on lna_core as Magic extracts it from `layout/lna_core.tcl`, with lna_bias and lna_match simulated from their schematics (signoff's own table marks such rows "on the schematic", because two of the three blocks have no layout). Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 125 C, wcs) and ff_cold (1.32 V, -40 C, bcs). Mismatch rows take 30 fixed-seed samples at tt.
 
 | Figure | Limit | tt | Worst (corner) | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| S21, 0.6 to 5 GHz | at least 10 dB | 6.67 dB | 5.20 dB (ss_hot) | schematic | runs/signoff | missed |
-| NF, 1 to 5 GHz, 290 K source | at most 5.0 dB | 4.47 dB | 5.61 dB (ss_hot) | schematic | runs/signoff | missed |
-| S11, 0.6 to 5 GHz | at most -8 dB | -10.69 dB | -8.70 dB (ss_hot) | schematic | runs/signoff | met |
-| IIP3, 2.0 and 2.1 GHz at -30 dBm | at least -10 dBm | -8.06 dBm | -9.64 dBm (ss_cold) | schematic | runs/signoff | met |
-| Supply rejection, 20 to 500 MHz | at least 10 dB | 16.9 dB | 15.9 dB (ss_hot) | schematic | runs/signoff | met |
-| Power, idle, mid code | at most 30 mW (tt) | 23.9 mW | | schematic | runs/signoff | met |
-| S21, 0.6 to 6 GHz (stretch) | at least 10 dB | 4.58 dB | 3.16 dB (ss_hot) | schematic | runs/signoff | missed |
-| IIP3 (stretch) | at least -5 dBm (tt) | -8.06 dBm | | schematic | runs/signoff | missed |
-| Rollett K, 10 MHz to 20 GHz | above 1 | 141 | 124 (ss_hot) | schematic | runs/signoff | met |
-| Rollett delta, 10 MHz to 20 GHz | below 1 | 0.995 | 0.997 (ff_cold) | schematic | runs/signoff | met |
-| Iref after a supply ramp | at least 50 uA | 100.2 uA | 63.7 uA (ss_cold) | schematic | runs/signoff | met |
-| Start-up time | at most 10 us | 5.6 us | 7.2 us (ss_cold) | schematic | runs/signoff | met |
-| Gain of a 2 GHz tone, whole circuit from a ramp | at least 10 dB (tt) | 11.66 dB | | schematic | runs/signoff | met |
-| The same at every corner | at least 10 dB | 11.66 dB | 10.37 dB (ss_hot) | schematic | runs/signoff | met |
-| Output quiet after start-up and after a kick | at most 2 mV | 1.4 uV | 5.9 uV (ss_cold) | schematic | runs/signoff | met |
-| NF over 30 mismatch samples | at most 5.0 dB | | 4.58 dB | schematic | runs/signoff | met |
-| S21 over 30 mismatch samples | at least 10 dB | | 6.27 dB | schematic | runs/signoff | missed |
-| NF at 2 GHz, .noise against the closed form | at most 1.0 dB (tt) | 0.14 dB | | schematic | runs/signoff | met |
+| S21, 0.6 to 5 GHz | at least 10 dB | 2.93 dB | 1.29 dB (ss_hot) | extracted | runs/signoff | missed |
+| NF, 1 to 5 GHz, 290 K source | at most 5.0 dB | 5.79 dB | 7.28 dB (ss_hot) | extracted | runs/signoff | missed |
+| S11, 0.6 to 5 GHz | at most -8 dB | -9.39 dB | -8.09 dB (ss_hot) | extracted | runs/signoff | met |
+| IIP3, 2.0 and 2.1 GHz at -30 dBm | at least -10 dBm | -7.15 dBm | -8.56 dBm (ss_cold) | extracted | runs/signoff | met |
+| Supply rejection, 20 to 500 MHz | at least 10 dB | 15.4 dB | 14.2 dB (ss_hot) | extracted | runs/signoff | met |
+| Power, idle, mid code | at most 30 mW (tt) | 23.9 mW | | extracted | runs/signoff | met |
+| S21, 0.6 to 6 GHz (stretch) | at least 10 dB | -0.42 dB | -2.16 dB (ss_hot) | extracted | runs/signoff | missed |
+| IIP3 (stretch) | at least -5 dBm (tt) | -7.15 dBm | | extracted | runs/signoff | missed |
+| Rollett K, 10 MHz to 20 GHz | above 1 | 207 | 182 (ss_cold) | extracted | runs/signoff | met |
+| Rollett delta, 10 MHz to 20 GHz | below 1 | 0.995 | 0.997 (ff_cold) | extracted | runs/signoff | met |
+| Iref after a supply ramp | at least 50 uA | 100.2 uA | 63.7 uA (ss_cold) | schematic (lna_bias) | runs/signoff | met |
+| Start-up time | at most 10 us | 5.7 us | 7.3 us (ss_cold) | extracted | runs/signoff | met |
+| Gain of a 2 GHz tone, whole circuit from a ramp | at least 10 dB (tt) | 10.08 dB | | extracted | runs/signoff | met |
+| The same at every corner | at least 10 dB | 10.08 dB | 8.55 dB (ss_hot) | extracted | runs/signoff | missed |
+| Output quiet after start-up and after a kick | at most 2 mV | 1.6 uV | 6.2 uV (ss_cold) | extracted | runs/signoff | met |
+| NF over 30 mismatch samples | at most 5.0 dB | | 6.08 dB | extracted | runs/signoff | missed |
+| S21 over 30 mismatch samples | at least 10 dB | | 2.19 dB | extracted | runs/signoff | missed |
+| NF at 2 GHz, .noise against the closed form | at most 1.0 dB (tt) | 0.33 dB | | extracted | runs/signoff | met |
 | Model S21 at 2 GHz against the transistors | at most 1.0 dB | | | | runs/signoff | not built |
 
 Rows of our own, on the same run:
 
 | Figure | Limit | Worst (corner) | Source | Run | Status |
 |---|---|---|---|---|---|
-| Least trim step | at least 5 % | 7.33 % (ff_cold) | schematic | runs/signoff | met |
-| Greatest trim step | at most 15 % | 9.51 % (ss_hot) | schematic | runs/signoff | met |
-| Start-up leg current after settling | at most 1 % of Iref | 2.6e-8 % (ss_hot) | schematic | runs/signoff | met |
-| Iref after a 100 us ramp | at least 50 uA | 63.7 uA (ss_cold) | schematic | runs/signoff | met |
-| Output 30 to 50 ns after a 1 mV kick | at most 2 mV | 38 pV (ff_cold) | schematic | runs/signoff | met |
-| Least current over the two-tone window: M3, Mf, MB, M2c | at least 33 % of the mean | 67.2, 47.7, 40.0, 62.1 % | schematic | runs/signoff | met |
-| Mf and MB gate lines below VDD, slow corners | at least 150 mV | 169 and 174 mV (ss_cold) | schematic | runs/signoff | met |
-| K and delta in the stated QFN package | K above 1, delta below 1 | 1.135 (ss_hot) and 0.997 (ff_cold) | schematic | runs/signoff | met |
-| Output after a kick in the package | at most 2 mV | 38 pV (ff_cold) | schematic | runs/signoff | met |
-| Least branch current against tt (M1, M2, M3, Mf, MB), slow corners | at least 90 % | 85.7 % (ss_cold) | schematic | runs/signoff | missed |
-| gm/gds of M2 and of M2c, slow corners | at least 5 | 6.9 and 10.9 (ss_hot) | schematic | runs/signoff | met |
-| s above the Vdsat of M2 and M2c, slow corners | at least 0 mV | 150 mV (ss_hot) | schematic | runs/signoff | met |
-| nfcheck error at 125 C | at most 1.0 dB | 0.23 dB (ss_hot) | schematic | runs/signoff | met |
+| Least trim step | at least 5 % | 7.33 % (ff_cold) | schematic (lna_bias) | runs/signoff | met |
+| Greatest trim step | at most 15 % | 9.51 % (ss_hot) | schematic (lna_bias) | runs/signoff | met |
+| Start-up leg current after settling | at most 1 % of Iref | 2.6e-8 % (ss_hot) | schematic (lna_bias) | runs/signoff | met |
+| Iref after a 100 us ramp | at least 50 uA | 63.7 uA (ss_cold) | schematic (lna_bias) | runs/signoff | met |
+| Output 30 to 50 ns after a 1 mV kick | at most 2 mV | 0.39 nV (ff_cold) | extracted | runs/signoff | met |
+| Least current over the two-tone window: M3, Mf, MB, M2c | at least 33 % of the mean | 72.4, 55.0, 49.2, 63.7 % | extracted | runs/signoff | met |
+| Mf and MB gate lines below VDD, slow corners | at least 150 mV | 169 and 174 mV (ss_cold) | extracted | runs/signoff | met |
+| K and delta in the stated QFN package | K above 1, delta below 1 | 1.078 and 0.997 (ff_cold) | extracted | runs/signoff | met |
+| Output after a kick in the package | at most 2 mV | 59 pV (ss_cold) | extracted | runs/signoff | met |
+| Least branch current against tt (M1, M2, M3, Mf, MB), slow corners | at least 90 % | 85.6 % (ss_cold) | extracted | runs/signoff | missed |
+| gm/gds of M2 and of M2c, slow corners | at least 5 | 6.9 and 10.9 (ss_hot) | extracted | runs/signoff | met |
+| s above the Vdsat of M2 and M2c, slow corners | at least 0 mV | 146 mV (ss_hot) | extracted | runs/signoff | met |
+| nfcheck error at 125 C | at most 1.0 dB | 0.55 dB (ss_hot) | extracted | runs/signoff | met |
+| S21 at 2 GHz of the drawn core alone (`signoff/lna_core.toml`) | at least 10 dB | 8.61 dB (ss_hot) | extracted | build/signoff/lna_core of the same sources, not recorded | missed |
 
-S21 at 5 GHz is the limit. Node s carries 0.33 pF against 131 ohm (pole 3.7 GHz, GBW_S 25 GHz at tt), most of it the input of MB. MB needs 7 mA and 140 fingers for IIP3, and every follower's sink drop is capped by its line rule at ss_cold. NF is set by M2 (half of F - 1) and RL. The levers of the plan were each tried and kept or dropped on their measured effect. The figures of the kept levers come from `signoff sim` runs at the four corners on copies of the netlist before and after each change, the bulk figure from a scratch run of the core at tt and ss_hot with ideal bias currents, and the dropped ones from `runs/attempts/`:
+## Layout
+
+![lna_core layout](doc/layout.png)
+
+`layout/lna_core.tcl` draws the core on the kit's Magic generators and `make layout` builds it into `build/layout/lna_core.gds` (the picture comes from `make layout-png`, which runs `tools/layout_png.py`). The core is 553 by 320 um (0.177 mm2), and the extraction holds 2644 fF of wiring capacitance, both from signoff's pex of the drawn core. It is drawn as three blocks side by side, with the signal from left to right: the input stage (Cin, Cfb, the M1/M2 array, Mf, RD, RF, Rsf), the auxiliary path with the summing load (M2c, M3, Cd3, RL and the bleed, two bias filters) and the output stage (Cb, MB, RsB, Cout, the vb_buf filter and the four decoupling arrays). `in` enters on the left edge on Metal5 and `out` leaves on the right edge, vss and vdd run as Metal3, Metal4 and TopMetal2 rails along the bottom and top, and `vss_buf` has its own pin on the right edge, clear of every substrate tap. The bias pins are Metal2 strips at the bottom edge. DRC (the kit's KLayout deck) is clean, LVS matches, and a planted open strap on d is caught by LVS (`tests/faults/open_summing_strap.patch`).
+
+What is matched:
+
+| Devices | How |
+|---|---|
+| M1 and M2 | 14 and 37 equal 5-finger units in three rows of 19, one orientation, a dummy unit at each row end, each row mirror-symmetric about its centre unit, so both centroids fall on the centre of the array |
+| RL1, RL2 and the bleed | one 4 um by 4.349 um rppd unit each, side by side in one row |
+| RD, Rsf, Rs3, Rd3 | 4 um wide, vertical |
+| Mf, M3, MB | each in its own isolated p-well, bulk on the source, fingers in one direction |
+
+Schematic and extracted side by side, at the worst corner of each row (schematic: `make record-schematic` into `runs/schematic`, the same netlist with the schematic core and no mismatch; extracted: `runs/signoff`):
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| S21 least, 0.6 to 5 GHz | 5.34 dB (ss_hot), 6.67 dB at tt | 1.29 dB (ss_hot), 2.93 dB at tt |
+| NF greatest, 1 to 5 GHz | 6.01 dB (ss_hot), 4.92 dB at tt | 7.28 dB (ss_hot), 5.79 dB at tt |
+| S11 greatest | -8.45 dB (ss_hot) | -8.09 dB (ss_hot) |
+| IIP3 | -9.28 dBm (ss_cold) | -8.56 dBm (ss_cold) |
+| Supply rejection | 15.7 dB (ss_hot) | 14.2 dB (ss_hot) |
+| 2 GHz gain, whole circuit | 10.16 dB (ss_hot) | 8.55 dB (ss_hot) |
+| Rollett K | 131 (ss_hot) | 182 (ss_cold) |
+
+Most of the loss is capacitance at the three signal nodes, which the stage probe measures at 5 GHz and tt (`runs/probe`): y carries 298 fF against 218 fF on the schematic of revision 2 and s 442 fF against 332 fF, which moves their poles from 6.3 to 4.9 GHz and from 3.7 to 2.8 GHz, and x gains about 0.12 pF. The first drawing lost more (`runs/attempts/layout-first-drawing`). The devices' own source and drain strips and the capacitor plates now hold most of what is left, and `doc/design_review.rst` lists each finding with its node and capacitance. The match (L1 2.0 nH, Cp 0.49 pF) was retuned for the drawn core's input, which brought S11 back under -8 dB at every corner (`runs/attempts/match-schematic-ladder`).
+
+Two things of the silicon are not in the simulated netlist. Magic extracts no isolated p-well junction: on the schematic the three junctions added 0.19 dB to the least S21 at tt (`runs/well-junction`). The M1/M2 units have their gate contacts on one end and source and drain contacts over half of each finger, to cut the drain-to-gate coupling, and the C-only extraction sees neither the higher gate resistance nor the contact resistance. Wire resistance is not extracted either (`parasitics = "c"`).
+
+## Design budget
+
+On the schematic, S21 at 5 GHz is the limit. Node s carries 0.33 pF against 131 ohm (pole 3.7 GHz, GBW_S 25 GHz at tt), most of it the input of MB. MB needs 7 mA and 140 fingers for IIP3, and every follower's sink drop is capped by its line rule at ss_cold. NF is set by M2 (half of F - 1) and RL. The levers of the plan were each tried and kept or dropped on their measured effect. The figures of the kept levers come from `signoff sim` runs at the four corners on copies of the netlist before and after each change, the bulk figure from a scratch run of the core at tt and ss_hot with ideal bias currents, and the dropped ones from `runs/attempts/`:
 
 | Lever | Worst-corner S21 | Kept |
 |---|---|---|
@@ -96,7 +130,7 @@ S21 at 5 GHz is the limit. Node s carries 0.33 pF against 131 ohm (pole 3.7 GHz,
 
 ## Getting started
 
-The project needs `signoff`, the sign-off command installed on this kind of machine (`signoff help`). It is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, which is the state of this version. It also needs ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`, both on the machine image, and tclsh 8.6 with tcllib, which the set-up installs from Debian.
+The project needs `signoff`, the sign-off command installed on this kind of machine (`signoff help`). It is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, which is the state of this version. It also needs ngspice 45, Magic, KLayout's Python module (`$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`, all on the machine image, and tclsh 8.6 with tcllib, which the set-up installs from Debian.
 
 Run the whole IP at tt, from a supply ramp to a 2 GHz tone:
 
@@ -104,13 +138,13 @@ Run the whole IP at tt, from a supply ramp to a 2 GHz tone:
 make setup sim BENCH=func
 ```
 
-Pass the tests (the tcltest suites of the measurement code, then the whole sign-off at every corner):
+Pass the tests (the tcltest suites of the measurement code, the layout built from source, then the whole sign-off of `signoff/lna.toml` and of `signoff/lna_core.toml` at every corner):
 
 ```
 make setup check
 ```
 
-`make sim BENCH=NAME CORNER=NAME` runs one bench at one corner. The benches are `sparam`, `noise`, `iip3`, `psrr`, `func`, `bias`, `package`, `nfcheck`, `op` and `probe`, and the corners `tt`, `ss_cold`, `ss_hot` and `ff_cold`. `make record` rewrites `runs/` from a whole run, and `make crossings` runs the shortest benches at the crossings of the ranges into `runs/crossings/`.
+`make layout` draws the core into `build/layout/`, and `make sim BENCH=NAME CORNER=NAME` builds it and runs one bench at one corner on its extraction. The benches are `sparam`, `noise`, `iip3`, `psrr`, `func`, `bias`, `package`, `nfcheck`, `op` and `probe`, and the corners `tt`, `ss_cold`, `ss_hot` and `ff_cold`. `make record` rewrites `runs/` from a whole run, `make record-schematic` writes the main benches on the schematic core into `runs/schematic/`, and `make crossings` runs the shortest benches at the crossings of the ranges into `runs/crossings/`.
 
 ## Benches
 
@@ -118,14 +152,16 @@ make setup check
 |---|---|---|
 | `sparam` | deck, `sp` from 10 MHz to 20 GHz, 50 ohm ports | s21_min_db, s21_6g_min_db, s11_max_db, k_min, delta_max |
 | `noise` | deck, `.noise` from 1 to 5 GHz | nf_max_db, with the 290 K source noise added in closed form |
-| `iip3` | deck, two tones, 5 ps step, exact 10 ns window, then `tools/iip3.tcl` | iip3_dbm (worse side), least current of Mf, M3, MB and M2c over the window (mf_min_pct, m3_min_pct, mb_min_pct, m2c_min_pct) |
+| `iip3` | deck through `benches/fingers.tcl`, two tones, 5 ps step, exact 10 ns window, then `tools/iip3.tcl` | iip3_dbm (worse side), least current of Mf, M3, MB and M2c over the window (mf_min_pct, m3_min_pct, mb_min_pct, m2c_min_pct) |
 | `psrr` | deck, two `ac` runs from rfin and from vdd | rejection_min_db |
-| `func` | deck, whole IP from a 1 us ramp, idle window, 2 GHz tone, then a kicked run from the operating point | gain_db, power_mw, quiet_mv, iref_ua, settle_us, gate lines, branch currents against tt, gm/gds of M2 and M2c, headroom of s |
+| `func` | deck through `benches/fingers.tcl`, whole IP from a 1 us ramp, idle window, 2 GHz tone, then a kicked run from the operating point | gain_db, power_mw, quiet_mv, iref_ua, settle_us, gate lines, branch currents against tt, gm/gds of M2 and M2c, headroom of s |
 | `bias` | deck, all four codes after a 1 us ramp, code 10 after a 100 us ramp | iref per code, step_min_pct, step_max_pct, startup_pct, iref_slow_ua |
 | `package` | deck, the IP in a QFN package, `sp` from 10 MHz to 20 GHz, then the kicked run | k_min, delta_max, quiet_kick_mv, with s21_min_db and s11_max_db for information |
 | `nfcheck` | Tcl command, .noise at 2 GHz beside the closed form | nf_error_db, each device group's share, alpha_closed |
-| `op` | deck, operating point and node impedances | the tables of `doc/budget.rst` |
+| `op` | deck through `benches/fingers.tcl`, operating point and node impedances | the tables of `doc/budget.rst` |
 | `probe` | deck, `ac` from the source and from probe currents at y, d and s | stage gains at 0.6, 2 and 5 GHz, alpha, gm3e, GBW_S, poles of y and s, for `doc/budget.rst` |
+
+`benches/fingers.tcl` runs a deck whose probes name core devices as in the schematic (`@n.xtop.xcore.xm2.nsg13_lv_nmos[ids]`). The extraction gives every finger as a device of its own, so it sums each probe over the fingers of its device group (`tools/coregroups.tcl`, which finds the groups by their nets) and takes voltages and Vdsat from one finger. `signoff/lna_core.toml` has one bench of its own, `core_gain` (S21 at 2 GHz of the drawn core with the schematic bias and match).
 
 Measurement code is Tcl in `tools/`, tested with tcltest in `tests/` (`make test`).
 
@@ -134,11 +170,12 @@ Measurement code is Tcl in `tools/`, tested with tcltest in `tests/` (`make test
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a file |
+| `layout/` | `lna_core.tcl`, the Magic script of the drawn core |
 | `benches/` | ngspice decks and the Tcl command bench |
-| `signoff/` | `lna.toml`, the locked `lna.limits.toml`, `pending` |
-| `tools/` | Tcl measurement code, set-up and check scripts |
+| `signoff/` | `lna.toml`, the locked `lna.limits.toml`, `lna_core.toml` (the drawn core alone), `pending` |
+| `tools/` | Tcl measurement code, set-up and check scripts, and the two KLayout Python scripts of the layout build (`extblock.py`, which adds the EXTBlock layer that Magic leaves off rppd bodies, and `layout_png.py`) |
 | `tests/` | tcltest suites and their cases |
 | `doc/` | budget, design review, design-failure notes |
-| `runs/` | recorded runs, written by `make record` and `make crossings`, and recorded design attempts |
+| `runs/` | recorded runs, written by `make record`, `make record-schematic` and `make crossings`, and recorded design attempts |
 
-Not built yet: the layout of lna_core and its extracted runs, the Verilog-A model and its fit, the planted faults of the model and the layout, the datasheet and the IIP3 bias search. They are listed in `signoff/pending`.
+Not built yet: the Verilog-A model and its fit, the planted circuit fault of the model, the datasheet and the IIP3 bias search. They are listed in `signoff/pending`.
