@@ -112,6 +112,18 @@ proc via_stack {from to x y {size 0.4}} {
     }
 }
 
+# isolated p-well for a follower: deep n-well over the box with the kit's
+# n-well ring, and an n-well band 0.9 um wide inside each edge, because the
+# ring alone leaves the NWell over nBuLay narrower than 0.62 um (nmosi.d)
+proc isolated_well {x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    sg13g2::deep_nwell_draw
+    paint_box nwell $x1 $y1 [expr {$x1 + 0.9}] $y2
+    paint_box nwell [expr {$x2 - 0.9}] $y1 $x2 $y2
+    paint_box nwell $x1 $y1 $x2 [expr {$y1 + 0.9}]
+    paint_box nwell $x1 [expr {$y2 - 0.9}] $x2 $y2
+}
+
 # port label on metal in the top cell
 proc port_label {net layer x1 y1 x2 y2} {
     paint_box $layer $x1 $y1 $x2 $y2
@@ -456,13 +468,7 @@ proc input_stage_follower {mx my} {
     set right [expr {$mx + 7.9}]
     set bottom [expr {$my - 4.9}]
     set top [expr {$my + 4.9}]
-    box $left $bottom $right $top
-    sg13g2::deep_nwell_draw
-    # An n-well band inside each edge keeps the ring unbroken (nmosi.d).
-    paint_box nwell $left $bottom [expr {$left + 0.9}] $top
-    paint_box nwell [expr {$right - 0.9}] $bottom $right $top
-    paint_box nwell $left $bottom $right [expr {$bottom + 0.9}]
-    paint_box nwell $left [expr {$top - 0.9}] $right $top
+    isolated_well $left $bottom $right $top
 
     # drains and the n-well ring to vdd, the p-well ring to the sources
     set ring [expr {$mx - 7.93}]
@@ -914,13 +920,7 @@ proc draw_aux_path {} {
     set yf 236.5
     place_cell $mos_follower XM3 $xf $yf
     aux_path_strip_vias XM3 50 1 0.6
-    box [expr {$xf - 15.0}] [expr {$yf - 4.9}] [expr {$xf + 15.0}] [expr {$yf + 4.9}]
-    sg13g2::deep_nwell_draw
-    # n-well band inside the deep n-well edge, for an unbroken ring (nmosi.d)
-    paint_box nwell [expr {$xf - 15.0}] [expr {$yf - 4.9}] [expr {$xf - 14.1}] [expr {$yf + 4.9}]
-    paint_box nwell [expr {$xf + 14.1}] [expr {$yf - 4.9}] [expr {$xf + 15.0}] [expr {$yf + 4.9}]
-    paint_box nwell [expr {$xf - 15.0}] [expr {$yf - 4.9}] [expr {$xf + 15.0}] [expr {$yf - 4.0}]
-    paint_box nwell [expr {$xf - 15.0}] [expr {$yf + 4.0}] [expr {$xf + 15.0}] [expr {$yf + 4.9}]
+    isolated_well [expr {$xf - 15.0}] [expr {$yf - 4.9}] [expr {$xf + 15.0}] [expr {$yf + 4.9}]
 
     # M3 drains to vdd
     # The Metal3 strap stays below the g3 gate row, and the wide part of the
@@ -1233,12 +1233,7 @@ proc draw_output_stage {} {
     set well_x2 [expr {$mb_x + 11.2}]
     set well_y1 [expr {[lindex $rows 0] - 4.9}]
     set well_y2 [expr {[lindex $rows end] + 4.9}]
-    box $well_x1 $well_y1 $well_x2 $well_y2
-    sg13g2::deep_nwell_draw
-    paint_box nwell $well_x1 $well_y1 [expr {$well_x1 + 0.9}] $well_y2
-    paint_box nwell [expr {$well_x2 - 0.9}] $well_y1 $well_x2 $well_y2
-    paint_box nwell $well_x1 $well_y1 $well_x2 [expr {$well_y1 + 0.9}]
-    paint_box nwell $well_x1 [expr {$well_y2 - 0.9}] $well_x2 $well_y2
+    isolated_well $well_x1 $well_y1 $well_x2 $well_y2
 
     # n-tap ring to the drain stripes (vdd)
     foreach x $drain_stripes {
