@@ -189,6 +189,18 @@ proc input_stage_head {instance label to} {
     return [list $x $y]
 }
 
+# Metal2 joints of a resistor drawn as segments side by side, the heads
+# alternating from the label given
+proc input_stage_series {instances first} {
+    set label $first
+    foreach a [lrange $instances 0 end-1] b [lrange $instances 1 end] {
+        lassign [input_stage_head $a $label 2] xa ya
+        lassign [input_stage_head $b $label 2] xb yb
+        strap metal2 0.4 $xa $ya $xb $yb
+        set label [expr {$label eq "R1" ? "R2" : "R1"}]
+    }
+}
+
 # supply rails on Metal3 and Metal4, stitched with Via3
 proc input_stage_rails {} {
     set width $::input_stage_width
@@ -490,12 +502,7 @@ proc input_stage_bias {} {
     }
     lassign [input_stage_head XRB1_1 R1 3] x y
     strap metal3 0.6 $x $y $x 176.0
-    lassign [input_stage_head XRB1_1 R2 2] xa ya
-    lassign [input_stage_head XRB1_2 R2 2] xb yb
-    strap metal2 0.4 $xa $ya $xb $yb
-    lassign [input_stage_head XRB1_2 R1 2] xa ya
-    lassign [input_stage_head XRB1_3 R1 2] xb yb
-    strap metal2 0.4 $xa $ya $xb $yb
+    input_stage_series {XRB1_1 XRB1_2 XRB1_3} R2
     lassign [input_stage_head XRB1_3 R2 2] x y
     paint_box metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] $y
     set pins [list [list vb_in metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] $y]]
@@ -508,12 +515,7 @@ proc input_stage_bias {} {
     lassign [input_stage_head XRFFB_1 R2 2] x y
     paint_box metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] $y
     lappend pins [list vb_fb metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] $y]
-    lassign [input_stage_head XRFFB_1 R1 2] xa ya
-    lassign [input_stage_head XRFFB_2 R1 2] xb yb
-    strap metal2 0.4 $xa $ya $xb $yb
-    lassign [input_stage_head XRFFB_2 R2 2] xa ya
-    lassign [input_stage_head XRFFB_3 R2 2] xb yb
-    strap metal2 0.4 $xa $ya $xb $yb
+    input_stage_series {XRFFB_1 XRFFB_2 XRFFB_3} R1
 
     # vbf_fb on Metal3, left to the CFFB top plates and up the right side to RBF
     lassign [input_stage_head XRFFB_3 R1 3] x y
@@ -571,9 +573,7 @@ proc input_stage_feedback {} {
     lassign [input_stage_head XRBF_1 R2 5] x y
     paint_box metal5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] 215.62
     paint_box metal5 152.0 214.82 [expr {$x + 0.4}] 215.62
-    lassign [input_stage_head XRBF_1 R1 2] xa ya
-    lassign [input_stage_head XRBF_2 R1 2] xb yb
-    strap metal2 0.4 $xa $ya $xb $yb
+    input_stage_series {XRBF_1 XRBF_2} R1
     lassign [input_stage_head XRBF_2 R2 3] x y
     strap metal3 0.4 $x $y 161.5 $y
 }
