@@ -38,6 +38,8 @@ XRB1 vb_in x vss rppd w=0.5u l=57.692u b=0
 * Bulk on source in its own isolated p-well.
 XMF vdd gf f f sg13_lv_nmos w=44u l=0.13u ng=22
 * Cy 1.2 pF, more than ten times the gate of Mf
+* Bottom plates (MINUS) on gf, so that y meets only the thinner top-plate
+* parasitic in the drawing. gf follows y through Cy, so part of it comes back.
 XCY1 y gf cap_cmim w=20u l=20u
 XCY2 y gf cap_cmim w=20u l=20u
 * 100 kohm
@@ -50,6 +52,8 @@ XRSF f vss vss rppd w=4u l=4.222u b=0
 * ss_hot drawn (runs/signoff), -10.4 and -8.5 dB on the schematic (runs/schematic)
 XRF f fb vss rppd w=2u l=1.615u b=0
 * Cfb 8 units (10.8 pF)
+* Bottom plates on fb, whose substrate capacitance loads x only through Cfb
+* and RF, rather than at the input node itself.
 XCFB1 x fb cap_cmim w=30u l=30u
 XCFB2 x fb cap_cmim w=30u l=30u
 XCFB3 x fb cap_cmim w=30u l=30u
@@ -71,7 +75,7 @@ XM2C s vbf_cas d vss sg13_lv_nmos w=160u l=0.13u ng=80
 * auxiliary follower M3 with its own sink
 * 50 fingers at 40 uA (2.0 mA), in its own isolated p-well like Mf
 XM3 vdd g3 t3 t3 sg13_lv_nmos w=100u l=0.13u ng=50
-* C3 1.2 pF, more than ten times the gate of M3
+* C3 1.2 pF, more than ten times the gate of M3, bottom plates on g3 as Cy's
 XC31 y g3 cap_cmim w=20u l=20u
 XC32 y g3 cap_cmim w=20u l=20u
 * 100 kohm, as on gf, for K near 10 MHz at ff_cold
@@ -111,6 +115,8 @@ XRBLEED vdd d vss rppd w=4u l=4.349u b=0
 * -13.6 dBm at ss_cold. MB's input is the largest part of the capacitance at s.
 XMB vdd gb o o sg13_lv_nmos w=280u l=0.13u ng=140
 * Cb 5.4 pF, more than ten times the gate of MB
+* Bottom plates on gb. gb follows s through Cb at RF, so their substrate
+* capacitance (about 40 fF in the drawing) loads s on either side.
 XCB1 s gb cap_cmim w=30u l=30u
 XCB2 s gb cap_cmim w=30u l=30u
 XCB3 s gb cap_cmim w=30u l=30u
