@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Runs the tcltest suites, builds the layout and runs the whole sign-off of
-# each configuration, and closes with one count. The layout build is one
+# Runs the tcltest suites, builds the layout and the model and runs the whole
+# sign-off of each configuration, and closes with one count. Each build is one
 # check, and each sign-off counts as one passed check for SIGNOFF PASS or
 # SIGNOFF OPEN (every miss on signoff/pending) with exit status 0, else as one
 # failed check.
@@ -40,12 +40,14 @@ if {$testStatus != 0 && $failed == 0} {
     set failed 1
 }
 
-# layout from source
-lassign [run_logged {make layout} build/layout.log] layoutStatus layoutText
-if {$layoutStatus == 0} {
-    incr passed
-} else {
-    incr failed
+# layout and model from source
+foreach target {layout model} {
+    lassign [run_logged [list make $target] build/$target.log] buildStatus buildText
+    if {$buildStatus == 0} {
+        incr passed
+    } else {
+        incr failed
+    }
 }
 
 # whole sign-off of each configuration

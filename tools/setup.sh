@@ -2,7 +2,7 @@
 # Installs what the project runs on a fresh machine of this kind.
 set -euo pipefail
 
-packages="tcl8.6 tcllib make"
+packages="tcl8.6 tcllib make gnuplot-nox"
 missing=""
 for package in $packages; do
     dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
@@ -12,9 +12,9 @@ if [ -n "$missing" ]; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y $missing
 fi
 
-# ngspice, Magic, the sign-off command, KLayout's Python and the kit come
+# ngspice, Magic, OpenVAF, the sign-off command, KLayout's Python and the kit come
 # with the machine image.
-for command in ngspice magic signoff; do
+for command in ngspice magic openvaf signoff; do
     command -v "$command" >/dev/null || { echo "setup: $command is not installed" >&2; exit 1; }
 done
 "${PYTHON_EXE:-/opt/eda/bin/python3}" -c "import klayout.db" ||

@@ -15,6 +15,35 @@ proc spiceout::read_text {path} {
     return $text
 }
 
+# A variable that signoff sets for a command bench
+proc spiceout::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+# One batch run of ngspice in a folder (deck and log relative to it). A
+# non-zero exit, or a failure that ngspice only writes to its log, is an error.
+proc spiceout::run_ngspice {directory deck log} {
+    set log [file join $directory $log]
+    set here [pwd]
+    cd $directory
+    set failed [catch {exec ngspice -b -o $log $deck 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $deck (log in $log)"
+    }
+    set text [read_text $log]
+    foreach pattern {{\merror\M} {singular matrix} {no such vector} {timestep too small}
+            {simulation\(s\) aborted}} {
+        if {[regexp -nocase -- $pattern $text]} {
+            error "ngspice reported a failure in $log"
+        }
+    }
+    return $text
+}
+
 proc spiceout::number {text where} {
     if {![string is double -strict $text] || [catch {expr {double($text)}} value]} {
         error "spiceout: not a number in $where: \"$text\""

@@ -18,7 +18,7 @@
 | NF over 30 mismatch samples at typical | at most 5 | 6.0752 | dB | tt sample 28 | 5.6496 | 6.0752 | missed on the schematic |
 | S21 over 30 mismatch samples at typical | at least 10 | 2.1931 | dB | tt sample 28 | 2.1931 | 3.3187 | missed on the schematic |
 | NF at 2 GHz from .noise against the closed-form noise factor | at most 1 | 0.3266 | dB | tt | 0.3266 | 0.3266 | met on the schematic |
-| Verilog-A model S21 at 2 GHz against the transistors, model fitted at the same corner | at most 1 |  | dB |  |  |  | not measured |
+| Verilog-A model S21 at 2 GHz against the transistors, model fitted at the same corner | at most 1 | 0.0317 | dB | ss_cold | 0.0097 | 0.0317 | met on the schematic |
 | Least step of Iref between neighbouring trim codes, 00 to 11 | at least 5 | 7.3295 | % | ff_cold | 7.3295 | 8.4365 | met on the schematic |
 | Greatest step of Iref between neighbouring trim codes | at most 15 | 9.5097 | % | ss_hot | 7.8326 | 9.5097 | met on the schematic |
 | Start-up leg current after settling, share of Iref | at most 1 | 2.6314e-08 | % | ss_hot | 6.5338e-15 | 2.6314e-08 | met on the schematic |
@@ -38,3 +38,7 @@
 | gm/gds of the cascode M2c at the idle operating point after start-up | at least 5 | 10.852 |  | ss_hot | 10.852 | 16.884 | met on the schematic |
 | V(s) less the Vdsat of M2 and of M2c, idle, after start-up | at least 0 | 146.4 | mV | ss_hot | 146.4 | 256 | met on the schematic |
 | NF at 2 GHz from .noise against the closed-form noise factor, at 125 C | at most 1 | 0.5534 | dB | ss_hot | 0.5534 | 0.5534 | met on the schematic |
+| Verilog-A model S21 against the transistors, greatest difference from 0.6 to 5 GHz | at most 1 | 0.2227 | dB | ff_cold | 0.1626 | 0.2227 | met on the schematic |
+| Verilog-A model S11 against the transistors, greatest difference from 0.6 to 5 GHz | at most 1 | 0.0883 | dB | ss_hot | 0.012 | 0.0883 | met on the schematic |
+| Verilog-A model NF against the transistors' .noise, greatest difference from 1 to 5 GHz | at most 0.5 | 0.2936 | dB | ss_hot | 0.2239 | 0.2936 | met on the schematic |
+| IIP3 of the model's own two-tone run against the transistors', tones at 2.0 and 2.1 GHz | at most 0.5 | 0.1826 | dB | ss_cold | 0.1371 | 0.1826 | met on the schematic |
