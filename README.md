@@ -2,7 +2,7 @@
 
 A wideband noise-cancelling low-noise amplifier for GNSS and cellular receivers on IHP SG13G2. It covers 0.6 to 5 GHz from one 1.2 V supply (1.08 to 1.32 V, -40 to 125 C) with a 50 ohm input and output. The input is a resistive-feedback common-source stage whose feedback resistor is driven by a source follower on the main drain, so a larger feedback resistor still matches 50 ohm. An auxiliary path senses the input with a common-source device and the main drain with a second follower, and sums them at one node where the input device's noise cancels. A source follower drives the output, and a constant-gm reference with start-up and a two-bit trim biases every gate through RC-filtered lines. Everything is sg13_lv MOS, rppd, rsil and cap_cmim, in hand-written SPICE.
 
-This is revision 2 of the transistor netlist with lna_core drawn in Magic. Every row is simulated on the core as Magic extracts it from the layout, with lna_bias and lna_match as schematics, at tt, ss_cold, ss_hot and ff_cold. The drawn core meets S11, IIP3, supply rejection, power, stability bare and in a package, start-up and the function of the whole circuit at tt. The wiring and device parasitics of the drawing cost 3.7 dB of S21 at the band edge, so S21, NF, both mismatch rows and the 2 GHz gain at ss_hot miss, as does the branch-share row of the bias. Each miss is listed below and in `signoff/pending`, with the recorded attempts in `runs/attempts/`.
+This is revision 2 of the transistor netlist with lna_core drawn in Magic. Every row is simulated on the core as Magic extracts it from the layout, with lna_bias and lna_match as schematics, at tt, ss_cold, ss_hot and ff_cold. The drawn core meets S11, IIP3, supply rejection, power, stability bare and in a package, start-up and the function of the whole circuit at tt. The wiring and device parasitics of the drawing cost 3.7 dB of S21 at the band edge, so S21, NF, both mismatch rows and the 2 GHz gain at ss_hot miss, as does the branch-share row of the bias. Each miss is listed below and in `signoff/pending`, with the recorded attempts in `runs/attempts/`. A Verilog-A model, fitted to the drawn core at every corner, agrees with the transistors within 0.032 dB in S21 at 2 GHz, and a datasheet collects the figures.
 
 ## Block diagram
 
@@ -41,7 +41,7 @@ All figures are at mid code, from the whole sign-off run recorded in `runs/signo
 |---|---|---|---|---|---|---|
 | S21, 0.6 to 5 GHz | at least 10 dB | 2.93 dB | 1.29 dB (ss_hot) | extracted | runs/signoff | missed |
 | NF, 1 to 5 GHz, 290 K source | at most 5.0 dB | 5.79 dB | 7.28 dB (ss_hot) | extracted | runs/signoff | missed |
-| S11, 0.6 to 5 GHz | at most -8 dB | -9.39 dB | -8.09 dB (ss_hot) | extracted | runs/signoff | met |
+| S11, 0.6 to 5 GHz | at most -8 dB | -9.39 dB | -8.09 dB (ss_hot) | extracted | runs/signoff | met as printed; -7.47 dB at 5 GHz at ff_cold (runs/curves), which the bench's grid leaves out |
 | IIP3, 2.0 and 2.1 GHz at -30 dBm | at least -10 dBm | -7.15 dBm | -8.56 dBm (ss_cold) | extracted | runs/signoff | met |
 | Supply rejection, 20 to 500 MHz | at least 10 dB | 15.4 dB | 14.2 dB (ss_hot) | extracted | runs/signoff | met |
 | Power, idle, mid code | at most 30 mW (tt) | 23.9 mW | | extracted | runs/signoff | met |
@@ -57,7 +57,11 @@ All figures are at mid code, from the whole sign-off run recorded in `runs/signo
 | NF over 30 mismatch samples | at most 5.0 dB | | 6.08 dB | extracted | runs/signoff | missed |
 | S21 over 30 mismatch samples | at least 10 dB | | 2.19 dB | extracted | runs/signoff | missed |
 | NF at 2 GHz, .noise against the closed form | at most 1.0 dB (tt) | 0.33 dB | | extracted | runs/signoff | met |
-| Model S21 at 2 GHz against the transistors | at most 1.0 dB | | | | runs/signoff | not built |
+| Model S21 at 2 GHz against the transistors | at most 1.0 dB | 0.010 dB | 0.032 dB (ss_cold) | model against extracted | runs/signoff | met |
+
+The `sparam` bench takes its in-band figures on a logarithmic grid whose last point below 5 GHz is 4.79 GHz. On the 50 MHz grid of `runs/curves`, S11 at 5 GHz is -7.47 dB at ff_cold, so the S11 row, printed as met, misses at the band edge, and S21 at 5 GHz is 0.61 dB at ss_hot against the 1.29 dB printed. This is listed in `signoff/pending` until the benches sweep both band edges.
+
+The datasheet (`doc/datasheet.md`) gives every figure with its condition, minimum, typical and maximum, source and run, the figures at each trim code, and the main curves.
 
 Rows of our own, on the same run:
 
@@ -76,6 +80,10 @@ Rows of our own, on the same run:
 | gm/gds of M2 and of M2c, slow corners | at least 5 | 6.9 and 10.9 (ss_hot) | extracted | runs/signoff | met |
 | s above the Vdsat of M2 and M2c, slow corners | at least 0 mV | 146 mV (ss_hot) | extracted | runs/signoff | met |
 | nfcheck error at 125 C | at most 1.0 dB | 0.55 dB (ss_hot) | extracted | runs/signoff | met |
+| Model S21 against the transistors, 0.6 to 5 GHz | at most 1.0 dB | 0.22 dB (ff_cold) | model against extracted | runs/signoff | met |
+| Model S11 against the transistors, 0.6 to 5 GHz | at most 1.0 dB | 0.09 dB (ss_hot) | model against extracted | runs/signoff | met |
+| Model NF against the transistors, 1 to 5 GHz | at most 0.5 dB | 0.29 dB (ss_hot) | model against extracted | runs/signoff | met |
+| Model IIP3 against the transistors, 2.0 and 2.1 GHz | at most 0.5 dB | 0.18 dB (ss_cold) | model against extracted | runs/signoff | met |
 | S21 at 2 GHz of the drawn core alone (`signoff/lna_core.toml`) | at least 10 dB | 8.61 dB (ss_hot) | extracted | build/signoff/lna_core of the same sources, not recorded | missed |
 
 ## Layout
@@ -128,6 +136,21 @@ On the schematic, S21 at 5 GHz is the limit. Node s carries 0.33 pF against 131 
 
 `doc/budget.rst` has the chain stage by stage, the node table, the noise shares at tt and 125 C and the headroom at 1.08 V, and `doc/design_review.rst` has the review findings and what covers each. The crossings of the ranges (ff at 125 C and 1.08 V, ss MOS with bcs passives, ff MOS with wcs passives) are run by `make crossings` and kept in `runs/crossings/`. The 2 GHz gain of the whole circuit misses there at the two hot, low-supply crossings (9.40 and 9.49 dB), as does the branch share at ff MOS with wcs passives. These are listed in `signoff/pending`.
 
+## Model
+
+`model/lna.va` stands for the whole IP from rfin to rfout at one corner and trim code 10, as a two-port for OpenVAF. The input is the ladder (Cp, L1 with its loss, Cin) into a resistance and a shunt capacitance at x, which give S11. A transconductance a1·v − a3·v³ from x drives three RC nodes that shape S21 from 0.1 to 10 GHz, and a Thevenin source with Rout and Cout drives the output. Input-referred noise is a series voltage and a shunt current at rfin, each white with a corner above which it rises as f², which is where the transistors' NF rises with the falling gain.
+
+The `model` bench fits it at each corner from three runs of the transistors on the extracted core: S-parameters from 0.1 to 10 GHz (input network to S11, output to S22, a1 and the poles to S21), .noise with 50 and 200 ohm sources (the voltage and current noise), and the two-tone run at 2.0 and 2.1 GHz (a3 from IIP3). It then runs the fitted model through the same three benches and prints the differences. The fitted cards of the recorded run are in `runs/model/`.
+
+| Corner | a1 | Poles | rin | IIP3, transistors | S21 at 2 GHz, transistors and model |
+|---|---|---|---|---|---|
+| tt | 5.53 mS | 2.27, 21.3, 21.3 GHz | 65.9 ohm | -7.15 dBm | 10.10 and 10.09 dB |
+| ss_cold | 6.41 mS | 2.08, 12.9, 40.1 GHz | 67.6 ohm | -8.56 dBm | 11.20 and 11.17 dB |
+| ss_hot | 4.60 mS | 2.10, 19.9, 19.9 GHz | 83.0 ohm | -6.87 dBm | 8.61 and 8.63 dB |
+| ff_cold | 5.87 mS | 2.46, 16.9, 32.0 GHz | 55.2 ohm | -7.32 dBm | 10.45 and 10.43 dB |
+
+The model's IIP3 sweep (`make iip3-sweep`, `runs/iip3-sweep/`) rises from -7.7 dBm at 0.6 GHz to -2.6 dBm at 6 GHz at tt. The transistors rise faster, so the model reads 0.4 to 0.8 dB high at 1 GHz and 1.6 to 2.0 dB low at 4 GHz (tt and ss_cold), because its whole nonlinearity sits at x. Its upper two poles lie above the fitted grid and are loosely set. The planted circuit fault of the model, Cp drawn on the core side of L1 (`tests/faults/pad_shunt_on_core_side.patch`), is caught by the S11 row, and moves the fitted pad capacitance onto the core side (`runs/model-fault/`).
+
 ## Getting started
 
 The project needs `signoff`, the sign-off command installed on this kind of machine (`signoff help`). It is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, which is the state of this version. It also needs ngspice 45, Magic, KLayout's Python module (`$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`, all on the machine image, and tclsh 8.6 with tcllib, which the set-up installs from Debian.
@@ -144,7 +167,18 @@ Pass the tests (the tcltest suites of the measurement code, the layout built fro
 make setup check
 ```
 
-`make layout` draws the core into `build/layout/`, and `make sim BENCH=NAME CORNER=NAME` builds it and runs one bench at one corner on its extraction. The benches are `sparam`, `noise`, `iip3`, `psrr`, `func`, `bias`, `package`, `nfcheck`, `op` and `probe`, and the corners `tt`, `ss_cold`, `ss_hot` and `ff_cold`. `make record` rewrites `runs/` from a whole run, `make record-schematic` writes the main benches on the schematic core into `runs/schematic/`, and `make crossings` runs the shortest benches at the crossings of the ranges into `runs/crossings/`.
+`make layout` draws the core into `build/layout/`, and `make sim BENCH=NAME CORNER=NAME` builds it and runs one bench at one corner on its extraction. The benches are `sparam`, `noise`, `iip3`, `psrr`, `func`, `bias`, `package`, `nfcheck`, `op`, `probe` and `model`, and the corners `tt`, `ss_cold`, `ss_hot` and `ff_cold`. `make record` rewrites `runs/` from a whole run, `make record-schematic` writes the main benches on the schematic core into `runs/schematic/`, and `make crossings` runs the shortest benches at the crossings of the ranges into `runs/crossings/`.
+
+The model and the datasheet have targets of their own. None of them runs in CI except `model`.
+
+| Target | What it does | Where it writes |
+|---|---|---|
+| `make model` | compiles `model/lna.va` with OpenVAF | `build/model/lna.osdi` |
+| `make s2p` | Touchstone files with noise parameters of the IP at every corner, for a user's own simulator | `build/s2p/lna_CORNER.s2p` |
+| `make record-curves` | the same runs, keeping S21, S11, S22 and NF against frequency | `runs/curves/` |
+| `make iip3-sweep` | the model fitted at every corner, its IIP3 from 0.6 to 6 GHz, and the transistors at 1, 2 and 4 GHz at tt and ss_cold (about 35 minutes) | `runs/iip3-sweep/` |
+| `make record-trim` | the main figures at each trim code and corner | `runs/trim/` |
+| `make datasheet` | the datasheet's plots, from the recorded runs | `doc/plots/` |
 
 ## Benches
 
@@ -158,24 +192,34 @@ make setup check
 | `bias` | deck, all four codes after a 1 us ramp, code 10 after a 100 us ramp | iref per code, step_min_pct, step_max_pct, startup_pct, iref_slow_ua |
 | `package` | deck, the IP in a QFN package, `sp` from 10 MHz to 20 GHz, then the kicked run | k_min, delta_max, quiet_kick_mv, with s21_min_db and s11_max_db for information |
 | `nfcheck` | Tcl command, .noise at 2 GHz beside the closed form | nf_error_db, each device group's share, alpha_closed |
+| `model` | Tcl command, S-parameters, .noise at 50 and 200 ohm and the two-tone run of the transistors, the model's fit, then the same runs on the fitted model | s21_error_db at 2 GHz, the fit's worst S21, S11 and NF errors over the band, iip3_error_db, each fitted parameter |
 | `op` | deck through `benches/fingers.tcl`, operating point and node impedances | the tables of `doc/budget.rst` |
 | `probe` | deck, `ac` from the source and from probe currents at y, d and s | stage gains at 0.6, 2 and 5 GHz, alpha, gm3e, GBW_S, poles of y and s, for `doc/budget.rst` |
 
+Three more command benches serve the recorded sweeps and stay out of CI, in configurations outside `signoff/`: `s2p` and `iip3_points` in `benches/sweeps.toml`, and `trimcodes` in `benches/trim.toml`.
+
+| Bench | Prints and writes |
+|---|---|
+| `s2p` | Touchstone S-parameters with noise parameters referred to a 290 K source, fitted from .noise at nine source impedances (ngspice's own `sp` noise refers them to the circuit temperature), and the curves of S21, S11, S22 and NF from 0.1 to 10 GHz |
+| `iip3_points` | IIP3 on the transistors at 1, 2 and 4 GHz, tones 10 MHz apart, 100 ns window |
+| `trimcodes` | Iref, S21, S11, NF, IIP3 and power at each trim code, on a linear sweep that holds both band edges |
+
 `benches/fingers.tcl` runs a deck whose probes name core devices as in the schematic (`@n.xtop.xcore.xm2.nsg13_lv_nmos[ids]`). The extraction gives every finger as a device of its own, so it sums each probe over the fingers of its device group (`tools/coregroups.tcl`, which finds the groups by their nets) and takes voltages and Vdsat from one finger. `signoff/lna_core.toml` has one bench of its own, `core_gain` (S21 at 2 GHz of the drawn core with the schematic bias and match).
 
-Measurement code is Tcl in `tools/`, tested with tcltest in `tests/` (`make test`).
+Measurement code is Tcl in `tools/`, tested with tcltest in `tests/` (`make test`). The model's fit is `tools/modelfit.tcl`, the model's IIP3 sweep `tools/iip3sweep.tcl` and the datasheet's plots `tools/plots.tcl`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a file |
+| `model/` | `lna.va`, the Verilog-A model of the IP |
 | `layout/` | `lna_core.tcl`, the Magic script of the drawn core |
 | `benches/` | ngspice decks and the Tcl command bench |
 | `signoff/` | `lna.toml`, the locked `lna.limits.toml`, `lna_core.toml` (the drawn core alone), `pending` |
 | `tools/` | Tcl measurement code, set-up and check scripts, and the two KLayout Python scripts of the layout build (`extblock.py`, which adds the EXTBlock layer that Magic leaves off rppd bodies, and `layout_png.py`) |
 | `tests/` | tcltest suites and their cases |
-| `doc/` | budget, design review, design-failure notes |
-| `runs/` | recorded runs, written by `make record`, `make record-schematic` and `make crossings`, and recorded design attempts |
+| `doc/` | the datasheet and its plots, budget, design review, design-failure notes |
+| `runs/` | recorded runs, written by `make record`, `make record-schematic`, `make crossings`, `make record-curves`, `make record-trim` and `make iip3-sweep`, and recorded design attempts |
 
-Not built yet: the Verilog-A model and its fit, the planted circuit fault of the model, the datasheet and the IIP3 bias search. They are listed in `signoff/pending`.
+Not built yet: the IIP3 bias search. It is listed in `signoff/pending`.
