@@ -138,48 +138,22 @@ proc net_label {net layer x y} {
     label $net c $layer
 }
 
+# sizes that the schematic may change
+# Cin is filled slot by slot down the left column and then the next one.
+# M3 is one row, so beyond about 56 fingers it needs a second row in its
+# well, for which there is room below it.
+set cin_units 15
+set m3_fingers 50
+set rs3_length 1.831
+set rd3_length 3.583
+
 # input stage
 # input_stage block of the lna_core layout, units in um
 
 set input_stage_width 174.0
 
-# M1/M2 array, 3 rows of 19 units with a dummy at each end
-# M1 (70 fingers) and M2 (185) are built from 14 and 37 equal 5-finger units.
-# Each row is mirror-symmetric about its centre unit (column 9), and rows 0
-# and 2 hold the same count of M1 units, so the centroids of M1 and M2 both
-# fall on the centre unit of the middle row. No column holds two M1 units,
-# which spreads M1 over the whole array.
-set input_stage_m1_columns {
-    {4 7 11 14}
-    {2 5 8 10 13 16}
-    {1 6 12 17}
-}
-set input_stage_unit_pitch 3.06
-set input_stage_row_pitch 3.4
-
-# The array sits just below the y pin height, so that the high-impedance y
-# stays short and the low-impedance d takes the longer run down to its pin.
-# The x spine on its left faces the Cfb column.
-set input_stage_x0 102.7
-set input_stage_y0 177.0
+# The x spine faces the Cfb column, between RB1 and the top plates.
 set input_stage_spine_x 99.5
-
-proc input_stage_unit_x {column} {
-    expr {$::input_stage_x0 + $column * $::input_stage_unit_pitch}
-}
-
-proc input_stage_row_y {row} {
-    expr {$::input_stage_y0 + $row * $::input_stage_row_pitch}
-}
-
-proc input_stage_is_m1 {row column} {
-    expr {[lsearch -exact [lindex $::input_stage_m1_columns $row] $column] >= 0}
-}
-
-# strip k of a 5-finger unit centred on x (0, 2, 4 drains, 1, 3, 5 sources)
-proc input_stage_strip_x {x k} {
-    expr {$x - 1.275 + 0.51 * $k}
-}
 
 # vias from a Metal2 pad on a resistor head, which is too small on its own
 proc input_stage_head {instance label to} {
@@ -211,19 +185,33 @@ proc input_stage_rails {} {
     }
 }
 
+# top plate net of a cap slot from its bottom plate net
+proc input_stage_top_net {bottom} {
+    switch -- $bottom {
+        vss { return vbf_fb }
+        "" { return "" }
+        default { return x }
+    }
+}
+
 # capacitor columns
 # Cin sits on the left edge next to the in pin, and Cfb fills the top of the
-# next two columns so that its x plates face the M1/M2 gates and its fb plates
-# face RF. The vb_fb filter caps (CFFB) take the rest, near the vss rail.
-# Rows are on a 32 um pitch.
+# next two columns so that its fb plates face RF. The vb_fb filter caps (CFFB)
+# take the rest, near the vss rail. Rows are on a 32 um pitch.
 proc input_stage_caps {} {
     set cap [make_device cap_cmim w 30 l 30]
-    set nets {}
-    for {set row 0} {$row < 9} {incr row} {
-        lappend nets [list 0 $row CIN[expr {$row + 1}] in]
+    for {set column 0} {$column < 3} {incr column} {
+        for {set row 0} {$row < 9} {incr row} {
+            set ::input_stage_cap($column,$row) ""
+        }
     }
-    for {set row 0} {$row < 6} {incr row} {
-        lappend nets [list 1 $row CIN[expr {$row + 10}] in]
+    set nets {}
+    set slots {}
+    for {set row 0} {$row < 9} {incr row} { lappend slots [list 0 $row] }
+    for {set row 0} {$row < 6} {incr row} { lappend slots [list 1 $row] }
+    if {$::cin_units > [llength $slots]} { error "Cin has [llength $slots] slots" }
+    for {set n 0} {$n < $::cin_units} {incr n} {
+        lappend nets [list {*}[lindex $slots $n] CIN[expr {$n + 1}] in]
     }
     for {set row 6} {$row < 9} {incr row} {
         lappend nets [list 1 $row CFB[expr {$row - 5}] fb]
@@ -249,21 +237,22 @@ proc input_stage_caps {} {
             set x [expr {16.0 + 32.0 * $column}]
             set y [expr {28.0 + 32.0 * $row}]
             set bottom $::input_stage_cap($column,$row)
+            if {$bottom eq ""} continue
             if {$row < 8 && $::input_stage_cap($column,[expr {$row + 1}]) eq $bottom} {
                 paint_box metal5 [expr {$x - 5}] [expr {$y + 15}] [expr {$x + 5}] [expr {$y + 17}]
             }
             if {$column < 2 && $::input_stage_cap([expr {$column + 1}],$row) eq $bottom} {
                 paint_box metal5 [expr {$x + 15}] [expr {$y - 5}] [expr {$x + 17}] [expr {$y + 5}]
             }
-            set top [expr {$bottom eq "vss" ? "vbf_fb" : "x"}]
+            set top [input_stage_top_net $bottom]
             if {$row < 8} {
-                set above [expr {$::input_stage_cap($column,[expr {$row + 1}]) eq "vss" ? "vbf_fb" : "x"}]
+                set above [input_stage_top_net $::input_stage_cap($column,[expr {$row + 1}])]
                 if {$above eq $top} {
                     paint_box metal6 [expr {$x - 4}] [expr {$y + 14}] [expr {$x + 4}] [expr {$y + 18}]
                 }
             }
             if {$column < 2} {
-                set right [expr {$::input_stage_cap([expr {$column + 1}],$row) eq "vss" ? "vbf_fb" : "x"}]
+                set right [input_stage_top_net $::input_stage_cap([expr {$column + 1}],$row)]
                 if {$right eq $top} {
                     paint_box metal6 [expr {$x + 14}] [expr {$y - 4}] [expr {$x + 18}] [expr {$y + 4}]
                 }
@@ -275,166 +264,6 @@ proc input_stage_caps {} {
     paint_box metal5 70 9 90 13
     paint_box metal4 70 4 90 12
     paint_box via4 70.5 9.5 89.5 11.5
-}
-
-# one 5-finger unit with its straps and the vias onto its tracks
-# The units have their gate contacts on the top row only, contacts over
-# half the finger width and Metal1 alone on the strips (botc 0, diffcov 50,
-# viasrc 0, viadrn 0), which cuts both the drain to gate and the strip to
-# strip coupling several times over. Drains are strapped at the bottom of
-# the strips on Metal3, and the vss sheet above them takes the sources and
-# covers the gate row.
-set input_stage_drain_y -0.41
-set input_stage_source_y 0.22
-
-proc input_stage_unit {row column} {
-    set x [input_stage_unit_x $column]
-    set y [input_stage_row_y $row]
-    set yd [expr {$y + $::input_stage_drain_y}]
-    set ys [expr {$y + $::input_stage_source_y}]
-    set dummy [expr {$column == 0 || $column == 18}]
-    if {$dummy} {
-        set name XM12_DUMMY_${row}_$column
-    } elseif {[input_stage_is_m1 $row $column]} {
-        set name XM1_${row}_$column
-    } else {
-        set name XM2_${row}_$column
-    }
-    place_cell $::input_stage_unit_cell $name $x $y
-
-    if {$dummy} {
-        # every strip on a Metal2 bar, over to the vss track
-        # The bars sit where they keep clear of the neighbouring unit's pads.
-        set bar [expr {$column == 0 ? $ys : $yd}]
-        for {set k 0} {$k <= 5} {incr k} {
-            via_stack 1 2 [input_stage_strip_x $x $k] $bar 0.2
-        }
-        paint_box metal2 [expr {$x - 1.4}] [expr {$bar - 0.2}] [expr {$x + 1.4}] [expr {$bar + 0.2}]
-        set top [expr {$column == 0 ? $bar + 0.2 : $ys + 0.25}]
-        paint_box metal3 [expr {$x - 1.1}] [expr {$bar - 0.2}] [expr {$x - 0.7}] $top
-        via_stack 2 4 [expr {$x - 0.9}] $bar 0.2
-
-        # The gate row reaches the outer strip on Metal1, because the gate
-        # contacts leave no room for a via between the strips.
-        set side [expr {$column == 0 ? -1 : 1}]
-        paint_box metal1 [expr {$x + $side * 1.12}] [expr {$y + 0.3}] [expr {$x + $side * 1.405}] [expr {$y + 1.23}]
-        return
-    }
-
-    # Drain pads are narrow and tall, to clear the source pads beside them.
-    for {set k 0} {$k <= 5} {incr k} {
-        set strip [input_stage_strip_x $x $k]
-        if {$k % 2 == 0} {
-            paint_box via1 [expr {$strip - 0.1}] [expr {$yd - 0.1}] [expr {$strip + 0.1}] [expr {$yd + 0.1}]
-            paint_box metal2 [expr {$strip - 0.15}] [expr {$yd - 0.25}] [expr {$strip + 0.15}] [expr {$yd + 0.25}]
-            paint_box via2 [expr {$strip - 0.1}] [expr {$yd - 0.1}] [expr {$strip + 0.1}] [expr {$yd + 0.1}]
-        } else {
-            via_stack 1 3 $strip $ys 0.2
-            paint_box metal3 [expr {$strip - 0.15}] [expr {$ys - 0.15}] [expr {$strip + 0.15}] [expr {$ys + 0.2}]
-        }
-    }
-    via_stack 3 4 [expr {$x - 0.9}] [expr {$y + 0.5}] 0.2
-    if {[input_stage_is_m1 $row $column]} {
-        paint_box metal3 [expr {$x - 1.425}] [expr {$yd - 0.15}] [expr {$x + 0.915}] [expr {$yd + 0.15}]
-        via_stack 3 5 [expr {$x + 0.05}] $yd 0.2
-    } else {
-        paint_box metal3 [expr {$x - 1.425}] [expr {$yd - 0.15}] [expr {$x + 1.25}] [expr {$yd + 0.15}]
-        via_stack 3 4 [expr {$x + 1.1}] $yd 0.2
-    }
-}
-
-proc input_stage_array {} {
-    set ::input_stage_unit_cell [make_device sg13_lv_nmos w 2 l 0.13 nf 5 guard 0 conn_gates 1 viasrc 0 viadrn 0 botc 0 diffcov 50]
-    for {set row 0} {$row < 3} {incr row} {
-        for {set column 0} {$column <= 18} {incr column} {
-            input_stage_unit $row $column
-        }
-    }
-
-    set first [input_stage_unit_x 1]
-    set left [expr {$first - 1.57}]
-    set right [expr {[input_stage_unit_x 17] + 1.275}]
-    set y0 [input_stage_row_y 0]
-    set y2 [input_stage_row_y 2]
-    set spine $::input_stage_spine_x
-
-    # gate rows of the active units joined on Metal2, and fed from the spine
-    # on Metal3 over the left dummies
-    # x stays on Metal2 inside the array. The Metal3 above the gate rows is
-    # the vss sheet, which shields them from the y and d tracks that cross.
-    for {set row 0} {$row < 3} {incr row} {
-        set line [expr {[input_stage_row_y $row] + 1.125}]
-        paint_box metal2 $left [expr {$line - 0.145}] $right [expr {$line + 0.145}]
-        paint_box metal3 $spine [expr {$line - 0.15}] [expr {$first - 1.3}] [expr {$line + 0.15}]
-        via_stack 2 3 [expr {$first - 1.42}] $line 0.2
-    }
-    paint_box metal3 [expr {$spine - 1.0}] [expr {$y0 - 1.45}] [expr {$spine + 1.0}] [expr {$y2 + 1.45}]
-    via_stack 3 6 $spine [input_stage_row_y 1] 1.2
-
-    # vss sheets on Metal3, one a row from its source vias up over its gate row
-    # The lower edge runs along the middle of the source vias, with a tab
-    # under each via, which keeps the edge away from the drain straps.
-    set sheet_left [expr {$first - 1.09}]
-    set sheet_right [expr {[input_stage_unit_x 18] + 1.5}]
-    for {set row 0} {$row < 3} {incr row} {
-        set y [input_stage_row_y $row]
-        set top [expr {$row == 2 ? $y + 2.3 : $y + 1.6}]
-        paint_box metal3 $sheet_left [expr {$y + $::input_stage_source_y - 0.07}] $sheet_right $top
-    }
-
-    # substrate taps above and below the array, tied to the vss tracks
-    set tap_left [expr {[input_stage_unit_x 0] - 1.425}]
-    set tap_right [expr {[input_stage_unit_x 18] + 1.425}]
-    foreach y [list [expr {$y0 - 2.1}] [expr {$y2 + 2.1}]] {
-        box $tap_left [expr {$y - 0.2}] $tap_right [expr {$y + 0.2}]
-        sg13g2::subconn_draw
-        for {set column 0} {$column <= 18} {incr column} {
-            via_stack 1 4 [expr {[input_stage_unit_x $column] - 0.9}] $y 0.2
-        }
-    }
-
-    # tracks in each column: vss on the left, y in the middle, d on the right
-    # vss and d are on Metal4 and y on Metal5, a level further from the vss
-    # sheets. A y track starts at its M1 unit and a d track stops at the
-    # highest M2 unit of its column, so neither runs past more rows than it must.
-    for {set column 0} {$column <= 18} {incr column} {
-        set x [input_stage_unit_x $column]
-        paint_box metal4 [expr {$x - 1.15}] 162.0 [expr {$x - 0.65}] [expr {$y2 + 2.3}]
-        if {$column == 0 || $column == 18} continue
-        set highest_m2 ""
-        for {set row 0} {$row < 3} {incr row} {
-            set y [input_stage_row_y $row]
-            if {[input_stage_is_m1 $row $column]} {
-                paint_box metal5 [expr {$x - 0.05}] [expr {$y + $::input_stage_drain_y - 0.15}] [expr {$x + 0.15}] 187.3
-            } else {
-                set highest_m2 $y
-            }
-        }
-        paint_box metal4 [expr {$x + 0.95}] 168.0 [expr {$x + 1.25}] [expr {$highest_m2 + $::input_stage_drain_y + 0.2}]
-        paint_box via4 [expr {$x + 1.0}] 168.5 [expr {$x + 1.2}] 174.0
-    }
-
-    # d bus below the array and y bus above it, both on Metal5
-    # The y bus widens by 0.22 um at each M1 column it passes, so that it
-    # carries about 1 mA per um all the way to RD with the least area.
-    paint_box metal5 [expr {$first - 1.775}] 168.0 171.5 174.5
-    set columns [lsort -integer [concat {*}$::input_stage_m1_columns]]
-    set count 0
-    foreach column $columns next [concat [lrange $columns 1 end] end] {
-        incr count
-        set x1 [expr {[input_stage_unit_x $column] - 0.1}]
-        set x2 [expr {$next eq "end" ? 169.8 : [input_stage_unit_x $next] + 0.2}]
-        paint_box metal5 $x1 187.0 $x2 [expr {187.0 + max(0.6, 0.22 * $count)}]
-    }
-
-    # vss plate from the rail up to the tracks, and the bar to Rsf
-    # The plate is split in three because Metal4 wider than 30 um needs slits.
-    foreach {x1 x2} {100.5 119.5 121.0 140.0 141.5 160.5} {
-        paint_box metal4 $x1 8.0 $x2 163.0
-    }
-    set x [input_stage_unit_x 0]
-    paint_box metal4 [expr {$x - 1.3}] [expr {$y2 + 2.0}] [expr {$x + 0.3}] 195.0
-    paint_box metal4 [expr {$x - 1.3}] 192.0 124.0 195.0
 }
 
 # a row of vias on every level across a wide resistor head
@@ -492,7 +321,7 @@ proc input_stage_follower {mx my} {
     return [list $xr $ys]
 }
 
-# RB1 below the x spine and RFFB under the vss plate, near their bias pins
+# RB1 below the x spine and RFFB under the vss plates, near their bias pins
 proc input_stage_bias {} {
     # RB1 in three segments, x at the top of the first and vb_in at the
     # bottom of the last
@@ -527,7 +356,7 @@ proc input_stage_bias {} {
     return $pins
 }
 
-# Mf, Rsf, RF, Cy and RBF above the array
+# Mf, Rsf, RF, Cy and RBF above the y crossing
 # Mf sits next to the Cfb column so that fb stays short, and Cy between Mf
 # and RBF so that gf does.
 proc input_stage_feedback {} {
@@ -553,7 +382,7 @@ proc input_stage_feedback {} {
 
     # Cy with gf on the bottom plates and y on the top plates
     set cy [make_device cap_cmim w 20 l 20]
-    # XCY1 sits just above the y bus, so its top plate strap is short.
+    # XCY1 sits just above the y line, so its top plate strap is short.
     place_cell $cy XCY1 142.0 202.2
     place_cell $cy XCY2 142.0 224.0
     paint_box metal5 137.0 211.5 147.0 214.0
@@ -578,57 +407,67 @@ proc input_stage_feedback {} {
     strap metal3 0.4 $x $y 161.5 $y
 }
 
-# RD and the two signal pins on the right edge
+# RD, and the y, x and vss lines out to the right edge
+# y carries M1's current from RD across the channel to the stack, on Metal4.
 proc input_stage_outputs {} {
     set width $::input_stage_width
 
-    # d down the right side on Metal5, out on Metal4 at the pin height
-    paint_box metal5 164.5 119.5 171.5 174.5
-    paint_box via4 165.0 120.5 171.0 125.5
-    paint_box metal4 164.5 120.0 $width 126.0
-
-    # RD with its y head on the end of the y bus, vdd up to the rail on Metal3
+    # RD, vdd up to the rail on Metal3
     place_cell [make_device rppd w 4 l 3.692 bar 0 guard 0] XRD 168.0 191.6
     lassign [input_stage_wide_head XRD R1 3 1.8] x y
     paint_box metal3 [expr {$x - 1.5}] $y [expr {$x + 1.5}] 312.0
     lassign [input_stage_wide_head XRD R2 5 1.8] x y
 
-    # y to its pin on a narrow Metal4 line beside RD, since it carries no DC
-    paint_box metal4 [expr {$x + 1.5}] [expr {$y - 0.2}] [expr {$x + 2.9}] [expr {$y + 0.2}]
-    paint_box metal4 [expr {$x + 2.6}] [expr {$y - 0.2}] [expr {$x + 2.9}] 200.3
-    paint_box metal4 [expr {$x + 2.6}] 200.0 $width 200.3
-    paint_box metal4 [expr {$width - 2}] 200.0 $width 203.0
+    # y down beside RD to the crossing, and along Metal5 to the Cy top plates
+    paint_box metal4 [expr {$x + 1.5}] 178.0 [expr {$x + 3.0}] [expr {$y + 0.2}]
+    paint_box metal4 [expr {$x + 1.5}] 178.0 $width 179.0
+    paint_box metal5 141.4 [expr {$y - 0.8}] [expr {$x + 1.8}] [expr {$y + 0.2}]
 
-    return [list \
-        [list y metal4 [expr {$width - 2}] 200 $width 203] \
-        [list d metal4 [expr {$width - 2}] 120 $width 126]]
+    # x on a narrow Metal5 line from the spine to the crossing
+    via_stack 3 5 $::input_stage_spine_x 176.0 0.4
+    paint_box metal5 [expr {$::input_stage_spine_x - 0.2}] 175.8 $width 176.2
+
+    # vss plate of the stack's sources, from the rail to the crossing
+    paint_box metal4 162.0 8.0 $width 171.5
 }
 
 proc draw_input_stage {} {
     set width $::input_stage_width
+    set spine $::input_stage_spine_x
     input_stage_rails
     input_stage_caps
-    input_stage_array
 
-    # x from the spine to the top plates of Cfb
-    paint_box metal6 93.0 178.5 [expr {$::input_stage_spine_x + 0.9}] 181.5
+    # x spine between RB1 and the Cfb top plates
+    paint_box metal3 [expr {$spine - 1.0}] 175.55 [expr {$spine + 1.0}] 185.25
+    via_stack 3 6 $spine 180.4 1.2
+    paint_box metal6 93.0 178.5 [expr {$spine + 0.9}] 181.5
+
+    # vss plates from the rail, split in three because Metal4 wider than
+    # 30 um needs slits, and the bar to Rsf
+    foreach {x1 x2} {100.5 119.5 121.0 140.0 141.5 160.5} {
+        paint_box metal4 $x1 8.0 $x2 163.0
+    }
+    paint_box metal4 101.4 162.0 103.0 195.0
+    paint_box metal4 101.4 192.0 124.0 195.0
 
     set pins [input_stage_bias]
     input_stage_feedback
-    lappend pins {*}[input_stage_outputs]
+    input_stage_outputs
     lappend pins [list vss metal4 0 0 $width 8]
     lappend pins [list vdd metal4 0 312 $width 320]
     lappend pins [list in metal5 0 150 2 162]
     return $pins
 }
 
-# auxiliary path
-# aux_path block of lna_core, the middle of the three core blocks
+# summing stage
+# summing_stage block of lna_core, between the input stage and the output
+# stage. M1, M2 and M2c form one stack across the middle of the block, with
+# Cd3 below it, the M3 path above it and the loads at its right end.
 
 # series rppd segments in a row, joined head to head on Metal2
 # Segment 0's bottom head is the chain's first end, the last segment's top head
 # the other end, so the count must be odd.
-proc aux_path_chain {name cell count x0 pitch yc} {
+proc summing_stage_chain {name cell count x0 pitch yc} {
     if {$count % 2 == 0} { error "$name: a chain needs an odd segment count" }
     for {set k 0} {$k < $count} {incr k} {
         place_cell $cell ${name}_$k [expr {$x0 + $k * $pitch}] $yc
@@ -646,7 +485,7 @@ proc aux_path_chain {name cell count x0 pitch yc} {
 # The cells are drawn without their Metal2 stripes (viasrc 0 viadrn 0), which halves the
 # strip-to-strip coupling. The Metal2 pad is the minimum area (0.27 x 0.54 um), narrow enough
 # to stay off the gate poly, and it ends 0.215 um short of the gate rows.
-proc aux_path_strip_vias {instance nf drains_up offset} {
+proc summing_stage_strip_vias {instance nf drains_up offset} {
     lassign [terminal $instance D0] x0 yc
     lassign [terminal $instance S1] x1
     set pitch [expr {$x1 - $x0}]
@@ -661,7 +500,7 @@ proc aux_path_strip_vias {instance nf drains_up offset} {
 }
 
 # a row of Via2 along both heads of a 4 um rppd, for the DC current
-proc aux_path_head_vias {instance} {
+proc summing_stage_head_vias {instance} {
     foreach head {R1 R2} {
         lassign [terminal_xy $instance $head] x y
         paint_box via2 [expr {$x - 1.7}] [expr {$y - 0.1}] [expr {$x + 1.7}] [expr {$y + 0.1}]
@@ -669,20 +508,72 @@ proc aux_path_head_vias {instance} {
 }
 
 # Metal2 pad over a narrow rppd head, so that a via stack can land on it
-proc aux_path_head_pad {x y} {
+proc summing_stage_head_pad {x y} {
     paint_box metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
 
-proc draw_aux_path {} {
+# one row of the stack and its straps
+# The units have their gate contacts on one side only, contacts over half the
+# finger width and Metal1 alone on the strips (botc 0, diffcov 50, viasrc 0,
+# viadrn 0), which cuts both the drain to gate and the strip to strip
+# coupling several times over. Odd strips take the outer net, strapped on
+# Metal3 at the contact end away from the gate row, and even strips the inner
+# net, strapped next to the gate row. flip puts the gate row at the bottom.
+# With link given, every fourth inner strip also reaches past the gate row to
+# a bus at that height. Returns the x of the last strip.
+proc summing_stage_row {instance nf x_first y flip outer inner {link ""}} {
+    set cell [make_device sg13_lv_nmos w 2 l 0.13 nf $nf guard 0 conn_gates 1 viasrc 0 viadrn 0 botc 0 diffcov 50]
+    place_cell $cell $instance [expr {$x_first + 0.255 * $nf}] $y [expr {$flip ? "v" : "0"}]
+    set sign [expr {$flip ? -1 : 1}]
+    set edge [expr {$y - $sign * 0.41}]
+    set near [expr {$y + $sign * 0.22}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set strip [expr {$x_first + 0.51 * $k}]
+        if {$k % 2 == 1} {
+            paint_box via1 [expr {$strip - 0.1}] [expr {$edge - 0.1}] [expr {$strip + 0.1}] [expr {$edge + 0.1}]
+            paint_box metal2 [expr {$strip - 0.15}] [expr {$edge - 0.25}] [expr {$strip + 0.15}] [expr {$edge + 0.25}]
+            paint_box via2 [expr {$strip - 0.1}] [expr {$edge - 0.1}] [expr {$strip + 0.1}] [expr {$edge + 0.1}]
+        } else {
+            via_stack 1 3 $strip $near 0.2
+            paint_box metal3 [expr {$strip - 0.15}] [expr {$near - $sign * 0.15}] [expr {$strip + 0.15}] [expr {$near + $sign * 0.2}]
+            if {$link ne "" && $k % 4 == 0} {
+                paint_box metal3 [expr {$strip - 0.15}] $near [expr {$strip + 0.15}] $link
+            }
+        }
+    }
+    set x_last [expr {$x_first + 0.51 * $nf}]
+    paint_box metal3 [expr {$x_first - 0.15}] [expr {$edge - 0.15}] [expr {$x_last + 0.15}] [expr {$edge + 0.15}]
+    paint_box metal3 [expr {$x_first - 0.15}] [expr {$near - $sign * 0.07}] [expr {$x_last + 0.15}] [expr {$near + $sign * 0.2}]
+    return $x_last
+}
+
+# two-finger dummy with its strips and gate on vss
+# The strips are joined on Metal1 at the contact end next to the gate row, and
+# the gate row reaches the last strip on Metal1. The via sits on the middle
+# strip, clear of the pads of the neighbouring rows. Its gate row has no Via1
+# (viagate 0), so the x strap passes over it.
+proc summing_stage_dummy {instance x_first y flip link} {
+    set cell [make_device sg13_lv_nmos w 2 l 0.13 nf 2 guard 0 conn_gates 1 viasrc 0 viadrn 0 botc 0 diffcov 50 viagate 0]
+    place_cell $cell $instance [expr {$x_first + 0.51}] $y [expr {$flip ? "v" : "0"}]
+    set sign [expr {$flip ? -1 : 1}]
+    set x_last [expr {$x_first + 1.02}]
+    paint_box metal1 [expr {$x_first - 0.08}] [expr {$y + $sign * 0.17}] [expr {$x_last + 0.08}] [expr {$y + $sign * 0.37}]
+    paint_box metal1 [expr {$x_last - 0.155}] [expr {$y + $sign * 0.3}] [expr {$x_last + 0.13}] [expr {$y + $sign * 1.23}]
+    set near [expr {$y + $sign * 0.22}]
+    via_stack 1 3 [expr {$x_first + 0.51}] $near 0.2
+    paint_box metal3 [expr {$x_first + 0.36}] [expr {$near - $sign * 0.15}] [expr {$x_first + 0.66}] $link
+    return $x_last
+}
+
+proc draw_summing_stage {} {
     set width 100.4
     set height 320.0
 
     # device cells
-    set mos_cascode [make_device sg13_lv_nmos w 2 l 0.13 nf 40 guard 1 conn_gates 1 viasrc 0 viadrn 0]
-    set mos_follower [make_device sg13_lv_nmos w 2 l 0.13 nf 50 guard 1 conn_gates 1 viasrc 0 viadrn 0]
+    set mos_follower [make_device sg13_lv_nmos w 2 l 0.13 nf $::m3_fingers guard 1 conn_gates 1 viasrc 0 viadrn 0]
     set load_unit [make_device rppd w 4 l 4.349 bar 0 guard 0]
-    set source_res [make_device rppd w 4 l 1.831 bar 0 guard 0]
-    set drive_res [make_device rppd w 4 l 3.583 bar 0 guard 0]
+    set source_res [make_device rppd w 4 l $::rs3_length bar 0 guard 0]
+    set drive_res [make_device rppd w 4 l $::rd3_length bar 0 guard 0]
     set filter_segment [make_device rppd w 0.5 l 26.224 bar 0 guard 0]
     set gate_segment [make_device rppd w 0.5 l 27.473 bar 0 guard 0]
     set cap_big [make_device cap_cmim w 30 l 30]
@@ -690,7 +581,7 @@ proc draw_aux_path {} {
 
     # cap grid
     # Three columns at a 32.6 um pitch leave 1.4 um between Metal5 plates. The
-    # gaps carry the vss and bias lines on Metal2 and Metal3.
+    # gaps carry the vss lines on Metal3.
     set column(A) 17.6
     set column(B) 50.2
     set column(C) 82.8
@@ -698,7 +589,7 @@ proc draw_aux_path {} {
     set row(2) 86.1
     set row(3) 118.7
     set row(4) 151.3
-    set row(5) 183.9
+    set row(7) 263.4
     set row(8) 296.0
     set gap_ab 33.9
     set gap_bc 66.5
@@ -710,36 +601,35 @@ proc draw_aux_path {} {
         paint_box via3 0.4 [expr {$y1 + 0.4}] [expr {$width - 0.4}] [expr {$y2 - 0.4}]
     }
 
-    # filter caps next to the vss rail, bottom plates on vss
-    # CFAUX3 and CFAUX4 go to the top, next to Rb3, where the rows below have no room.
-    place_cell $cap_big XCFAUX1 $column(A) $row(1)
-    place_cell $cap_big XCFAUX2 $column(B) $row(1)
+    # filter caps, bottom plates on vss
+    # vbf_cas has its four units at the bottom next to RFCAS, vbf_aux its four
+    # at the top next to RFAUX and Rb3, so that no bias line crosses the stack.
     place_cell $cap_big XCFCAS1 $column(C) $row(1)
-    place_cell $cap_big XCFCAS2 $column(A) $row(2)
-    place_cell $cap_big XCFCAS3 $column(B) $row(2)
-    place_cell $cap_big XCFCAS4 $column(C) $row(2)
-    place_cell $cap_big XCFAUX4 $column(A) $row(8)
+    place_cell $cap_big XCFCAS2 $column(B) $row(1)
+    place_cell $cap_big XCFCAS3 $column(A) $row(2)
+    place_cell $cap_big XCFCAS4 $column(B) $row(2)
+    place_cell $cap_big XCFAUX1 $column(C) $row(8)
+    place_cell $cap_big XCFAUX2 $column(C) $row(7)
     place_cell $cap_big XCFAUX3 $column(B) $row(8)
+    place_cell $cap_big XCFAUX4 $column(A) $row(8)
 
-    # Cd3 around the d pin row, bottom plates on d
+    # Cd3 right below the stack, bottom plates on d
     place_cell $cap_big XCD31 $column(A) $row(3)
     place_cell $cap_big XCD32 $column(B) $row(3)
     place_cell $cap_big XCD33 $column(C) $row(3)
     place_cell $cap_big XCD34 $column(A) $row(4)
     place_cell $cap_big XCD35 $column(B) $row(4)
-    place_cell $cap_big XCD36 $column(A) $row(5)
-    place_cell $cap_big XCD37 $column(B) $row(5)
+    place_cell $cap_big XCD36 $column(C) $row(4)
+    place_cell $cap_big XCD37 $column(C) $row(2)
 
-    # C3 right above the y pin, to keep y and g3 short
+    # C3 above the left end of the stack, next to the y crossing
     place_cell $cap_small XC31 13.1 214.8
     place_cell $cap_small XC32 13.1 237.4
 
     # Metal5 bridges, vss plates
     foreach {x1 y1 x2 y2} {
-        33.0 46.0 34.8 61.0   65.6 46.0 67.4 61.0
-        33.0 79.0 34.8 94.0   65.6 79.0 67.4 94.0
-        10.0 68.9 25.0 70.7   43.0 68.9 58.0 70.7   75.0 68.9 90.0 70.7
-        33.0 292.0 34.8 304.0
+        65.6 46.0 67.4 61.0   33.0 79.0 34.8 94.0   43.0 68.9 58.0 70.7
+        33.0 292.0 34.8 304.0   65.6 292.0 67.4 300.0   75.0 278.8 90.0 280.6
     } {
         paint_box metal5 $x1 $y1 $x2 $y2
     }
@@ -747,9 +637,9 @@ proc draw_aux_path {} {
     # Metal5 bridges, d plates
     foreach {x1 y1 x2 y2} {
         33.0 119.0 34.8 127.0   65.6 119.0 67.4 127.0
-        33.0 146.0 34.8 156.0   33.0 178.0 34.8 188.0
-        10.0 134.1 25.0 135.9   43.0 134.1 58.0 135.9
-        10.0 166.7 25.0 168.5   43.0 166.7 58.0 168.5
+        33.0 146.0 34.8 156.0   65.6 146.0 67.4 156.0
+        10.0 134.1 25.0 135.9   43.0 134.1 58.0 135.9   75.0 134.1 90.0 135.9
+        75.0 101.5 90.0 103.3
     } {
         paint_box metal5 $x1 $y1 $x2 $y2
     }
@@ -758,175 +648,188 @@ proc draw_aux_path {} {
     paint_box metal5 20.7 225.2 23.7 227.0
 
     # TopMetal1 bridges
-    # vbf_aux (A1-B1, A8-B8), vbf_cas (C1-C2, A2-B2-C2), t3c (Cd3 group), y (C31-C32)
+    # vbf_cas (B1-C1, B1-B2, A2-B2), vbf_aux (A8-B8-C8, C7-C8), t3c (Cd3 group), y (C31-C32)
     foreach {x1 y1 x2 y2} {
-        31.6 46.0 36.2 61.0
-        31.6 289.0 36.2 303.0
-        75.0 67.5 90.0 72.1
-        31.6 79.0 36.2 94.0   64.2 79.0 68.8 94.0
+        64.2 46.0 68.8 61.0   43.0 67.5 58.0 72.1   31.6 79.0 36.2 94.0
+        31.6 289.0 36.2 303.0   64.2 289.0 68.8 303.0   75.0 277.0 90.0 282.7
         31.6 111.0 36.2 126.0   64.2 111.0 68.8 126.0
-        31.6 144.0 36.2 159.0   31.6 176.0 36.2 191.0
-        10.0 132.0 25.0 137.5   43.0 132.0 58.0 137.5
-        10.0 164.6 25.0 170.1   43.0 164.6 58.0 170.1
+        31.6 144.0 36.2 159.0   64.2 144.0 68.8 159.0
+        10.0 132.0 25.0 137.5   43.0 132.0 58.0 137.5   75.0 132.0 90.0 137.5
+        75.0 100.1 90.0 104.7
         8.0 223.8 18.0 228.4
     } {
         paint_box metal6 $x1 $y1 $x2 $y2
     }
 
-    # vss lines in the column gaps
-    # The A-B line carries M3's current from Rs3 and also reaches CFAUX3 and CFAUX4.
-    # The B-C line carries no DC and also ties the M2c rings.
-    paint_box metal3 [expr {$gap_ab - 1.2}] 0 [expr {$gap_ab + 1.2}] 304.0
-    paint_box metal3 [expr {$gap_bc - 0.5}] 0 [expr {$gap_bc + 0.1}] 166.0
-    foreach y {50.0 57.0 83.0 90.0} {
+    # vss lines in the column gaps, below the Cd3 rows and above the stack
+    # The upper A-B line carries M3's current from Rs3 down to the stack's vss
+    # sheet and also reaches CFAUX3 and CFAUX4.
+    paint_box metal3 [expr {$gap_ab - 1.2}] 0 [expr {$gap_ab + 1.2}] 95.0
+    paint_box metal3 [expr {$gap_bc - 0.5}] 0 [expr {$gap_bc + 0.1}] 62.0
+    foreach y {83.0 90.0} {
         via_stack 3 5 $gap_ab $y 0.6
+    }
+    foreach y {50.0 57.0} {
         via_stack 3 5 [expr {$gap_bc - 0.2}] $y 0.4
     }
     foreach y {295.0 301.0} {
         via_stack 3 5 $gap_ab $y 0.6
     }
 
-    # bias filter resistors along the vss rail, next to their pins
-    # 288.462 um as 11 segments of 26.224 um, pin end at the bottom
-    lassign [aux_path_chain XRFAUX $filter_segment 11 6.0 1.2 22.0] aux_in aux_out
-    lassign [aux_path_chain XRFCAS $filter_segment 11 76.0 1.2 22.0] cas_in cas_out
+    # RFCAS along the vss rail, pin end at the bottom
+    # 288.462 um as 11 segments of 26.224 um
+    lassign [summing_stage_chain XRFCAS $filter_segment 11 76.0 1.2 22.0] cas_in cas_out
 
-    # vbf_aux onto CFAUX1, then up the A-B gap to CFAUX3/4 and Rb3
-    lassign $aux_out x y
-    paint_box metal2 [expr {$x - 0.6}] [expr {$y - 0.2}] [expr {$x + 0.2}] 36.9
-    via_stack 2 6 [expr {$x - 0.4}] 36.6 0.4
-    paint_box metal6 [expr {$x - 1.3}] 35.8 [expr {$x + 0.5}] 39.6
-    paint_box metal2 [expr {$x - 0.6}] 36.3 [expr {$gap_ab + 0.3}] 36.9
-    paint_box metal2 [expr {$gap_ab - 0.3}] 36.3 [expr {$gap_ab + 0.3}] 278.9
-
-    # vbf_cas onto CFCAS1, then up the B-C gap to the M2c gates
+    # vbf_cas onto CFCAS1, and from its top plate up the right edge to M2c
     lassign $cas_out x y
     paint_box metal2 [expr {$x - 0.6}] [expr {$y - 0.2}] [expr {$x + 0.2}] 36.9
     via_stack 2 6 [expr {$x - 0.4}] 36.6 0.4
     paint_box metal6 [expr {$x - 1.3}] 35.8 [expr {$x + 0.5}] 39.6
-    set cas_line [expr {$gap_bc + 0.7}]
-    paint_box metal2 [expr {$cas_line - 0.2}] 36.3 [expr {$x - 0.6}] 36.9
-    paint_box metal2 [expr {$cas_line - 0.2}] 36.3 [expr {$cas_line + 0.2}] 165.8
-
-    # vb pins
-    lassign $aux_in x y
-    set pin_aux [list vb_aux metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {$y + 0.1}]]
+    set cas_line 99.8
+    paint_box metal6 97.0 51.7 [expr {$cas_line + 1.1}] 55.3
+    via_stack 2 6 $cas_line 53.5 0.4
     lassign $cas_in x y
     set pin_cas [list vb_cas metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {$y + 0.1}]]
 
-    # d trunk on Metal4, as wide as the pin, for M2's current
-    # It runs from the pin under the Cd3 plates of its own net and rises to M2c.
-    paint_box metal4 0 120.0 74.0 126.0
-    paint_box metal4 68.0 120.0 74.0 167.2
+    # the stack
+    # From bottom to top: M1 and M2 (35 and 93 fingers), M2c (40), M2c (40),
+    # M1 and M2 (35 and 92). Each M2c row faces M2 with its d strips, so that
+    # d is two short Metal3 plates between the rows, and the two M2c rows face
+    # each other with their s strips under one Metal4 plate. M1 and M2 share
+    # their gate rows, with a dummy at each end of M1 and of M2.
+    set y0 172.0
+    set y1 [expr {$y0 + 8.4}]
+    set low_bus [expr {$y0 - 1.75}]
+    set high_bus [expr {$y1 + 1.75}]
+    set m1_first 2.73
+    set m2_first [expr {$m1_first + 0.51 * 35 + 2.04}]
+    summing_stage_dummy XDUMMY_1 [expr {$m1_first - 1.53}] $y0 1 $low_bus
+    summing_stage_dummy XDUMMY_2 [expr {$m1_first - 1.53}] $y1 0 $high_bus
+    set m1_last [summing_stage_row XM1_1 35 $m1_first $y0 1 y vss $low_bus]
+    summing_stage_row XM1_2 35 $m1_first $y1 0 y vss $high_bus
+    summing_stage_dummy XDUMMY_3 [expr {$m1_last + 0.51}] $y0 1 $low_bus
+    summing_stage_dummy XDUMMY_4 [expr {$m1_last + 0.51}] $y1 0 $high_bus
+    set m2_last [summing_stage_row XM2_1 93 $m2_first $y0 1 d vss $low_bus]
+    set m2_top_last [summing_stage_row XM2_2 92 $m2_first $y1 0 d vss $high_bus]
+    summing_stage_dummy XDUMMY_5 [expr {$m2_last + 0.51}] $y0 1 $low_bus
+    summing_stage_dummy XDUMMY_6 [expr {$m2_top_last + 0.51}] $y1 0 $high_bus
+    set cascode_first [expr {$m2_top_last - 0.51 * 40}]
+    summing_stage_row XM2C_1 40 $cascode_first [expr {$y0 + 2.8}] 1 s d
+    summing_stage_row XM2C_2 40 $cascode_first [expr {$y0 + 5.6}] 0 s d
+    set stack_right [expr {$m2_last + 1.68}]
 
-    # d trunk up to the Cd3 plates at their Metal5 bridges
-    foreach x [list $gap_ab $gap_bc] {
-        paint_box via4 [expr {$x - 0.5}] 120.4 [expr {$x + 0.5}] 125.6
+    # d plates from M2's drains to M2c's sources, with a bar at M2's left end
+    foreach {bottom top} [list [expr {$y0 + 0.26}] [expr {$y0 + 2.65}] [expr {$y0 + 5.75}] [expr {$y0 + 8.14}]] {
+        paint_box metal3 [expr {$m2_first - 0.15}] $bottom [expr {$m2_top_last + 0.15}] $top
+    }
+    paint_box metal3 [expr {$m2_first - 0.6}] [expr {$y0 + 0.26}] [expr {$m2_first - 0.15}] [expr {$y0 + 8.14}]
+
+    # s plate over both M2c rows, out to the right edge
+    paint_box metal4 [expr {$cascode_first - 0.15}] [expr {$y0 + 3.06}] $width [expr {$y0 + 5.34}]
+    foreach y [list [expr {$y0 + 3.21}] [expr {$y0 + 5.19}]] {
+        paint_box via3 [expr {$cascode_first + 0.1}] [expr {$y - 0.1}] [expr {$m2_top_last - 0.1}] [expr {$y + 0.1}]
     }
 
-    # M2c as two rows of 40 fingers, next to the s pin
-    # Row 1 has its drains up and row 2 its drains down, both unmirrored, so the
-    # s straps face each other and one Metal4 plate over them runs to the pin.
-    set xm 84.9
-    set y1 159.7
-    set y2 164.3
-    place_cell $mos_cascode XM2C_1 $xm $y1
-    place_cell $mos_cascode XM2C_2 $xm $y2
-    aux_path_strip_vias XM2C_1 40 1 0.6
-    aux_path_strip_vias XM2C_2 40 0 0.6
-    set x_left [expr {$xm - 10.2}]
-    set x_right [expr {$xm + 10.2}]
+    # M2c gates to vbf_cas on Metal2, out to the line on the right edge
+    foreach y [list [expr {$y0 + 1.675}] [expr {$y0 + 6.725}]] {
+        paint_box metal2 [expr {$cascode_first - 0.1}] [expr {$y - 0.145}] [expr {$cas_line + 0.2}] [expr {$y + 0.145}]
+    }
+    paint_box metal2 [expr {$cas_line - 0.2}] 53.3 [expr {$cas_line + 0.2}] [expr {$y0 + 6.87}]
 
-    # s straps on the drain halves, kept inside the gate rows
-    foreach y [list [expr {$y1 + 0.6}] [expr {$y2 - 0.6}]] {
-        paint_box metal3 [expr {$x_left - 0.15}] [expr {$y - 0.2}] [expr {$xm + 10.6}] [expr {$y + 0.2}]
-        paint_box via3 [expr {$xm - 9.3}] [expr {$y - 0.1}] [expr {$xm + 10.5}] [expr {$y + 0.1}]
+    # x straps along the gate rows of M1 and M2, joined by a bar in the
+    # channel where Metal5 brings x from the input stage
+    set x_bar -2.8
+    foreach y [list [expr {$y0 - 1.125}] [expr {$y1 + 1.125}]] {
+        paint_box metal2 [expr {$x_bar - 0.2}] [expr {$y - 0.145}] [expr {$m2_last + 0.15}] [expr {$y + 0.145}]
+    }
+    paint_box metal2 [expr {$x_bar - 0.2}] [expr {$y0 - 1.27}] [expr {$x_bar + 0.2}] [expr {$y1 + 1.27}]
+    via_stack 2 5 $x_bar [expr {$y0 + 4.0}] 0.4
+    paint_box metal5 [expr {-$::gap}] [expr {$y0 + 3.8}] [expr {$x_bar + 0.2}] [expr {$y0 + 4.2}]
+
+    # vss buses beyond the gate rows, over the substrate taps
+    # The buses stay off the x straps, which the source links cross, and
+    # reach the channel, where a Metal3 bar joins them and drops onto the vss
+    # plate of the input stage on Metal4.
+    set bus_right [expr {$stack_right + 0.2}]
+    paint_box metal3 [expr {-$::gap}] [expr {$y0 - 4.5}] $bus_right $low_bus
+    paint_box metal3 [expr {-$::gap}] $high_bus $bus_right [expr {$y1 + 3.7}]
+    paint_box metal3 [expr {-$::gap}] [expr {$y0 - 4.5}] -4.3 [expr {$y1 + 3.7}]
+    paint_box metal4 [expr {-$::gap}] [expr {$y0 - 4.5}] -4.3 [expr {$y0 - 0.5}]
+    paint_box via3 -5.8 [expr {$y0 - 4.3}] -4.5 [expr {$y0 - 0.7}]
+    foreach y [list [expr {$y0 - 2.25}] [expr {$y1 + 2.25}]] {
+        box 0.5 [expr {$y - 0.2}] [expr {$stack_right - 0.2}] [expr {$y + 0.2}]
+        sg13g2::subconn_draw
+        for {set x 1.0} {$x < $stack_right - 0.5} {set x [expr {$x + 3.0}]} {
+            via_stack 1 3 $x $y 0.2
+        }
     }
 
-    # s out to the pin on Metal4
-    # Metal4 follows the straps over the left half and widens to a plate over the right
-    # half, where the drain current adds up. It starts 1.4 um right of the d riser.
-    paint_box metal4 [expr {$xm - 9.5}] [expr {$y1 + 0.4}] $width [expr {$y1 + 0.8}]
-    paint_box metal4 [expr {$xm - 9.5}] [expr {$y2 - 0.8}] $width [expr {$y2 - 0.4}]
-    paint_box metal4 [expr {$xm - 2.0}] [expr {$y1 + 0.4}] $width [expr {$y2 - 0.4}]
-
-    # d plates over the source halves, joined by a spine on the riser
-    # The upper plate stops 1.4 um below the s connector to the loads.
-    paint_box metal3 68.5 156.0 [expr {$x_right + 0.3}] [expr {$y1 - 0.4}]
-    paint_box metal3 68.5 [expr {$y2 + 0.4}] [expr {$x_right + 0.3}] 166.2
-    paint_box metal3 68.5 156.0 74.0 167.2
-    paint_box via3 68.9 156.4 73.6 166.8
-
-    # M2c gates to vbf_cas from the outer gate rows
-    foreach {instance sign} {XM2C_1 -1 XM2C_2 1} {
-        lassign [terminal_xy $instance D0] - yc
-        set yg [expr {$yc + $sign * 1.22}]
-        paint_box metal2 [expr {$cas_line - 0.2}] [expr {$yg - 0.1}] [expr {$x_left + 0.1}] [expr {$yg + 0.1}]
+    # y straps of M1 joined at its left end, out on Metal4 into the channel
+    # and up the left edge to C3
+    set y_bar 1.9
+    foreach y [list [expr {$y0 + 0.41}] [expr {$y1 - 0.41}]] {
+        paint_box metal3 [expr {$y_bar - 0.3}] [expr {$y - 0.15}] [expr {$m1_first + 0.15}] [expr {$y + 0.15}]
     }
+    paint_box metal3 [expr {$y_bar - 0.3}] [expr {$y0 + 0.26}] [expr {$y_bar + 0.3}] [expr {$y1 - 0.26}]
+    paint_box via3 [expr {$y_bar - 0.2}] [expr {$y0 + 6.1}] [expr {$y_bar + 0.2}] [expr {$y0 + 6.9}]
+    paint_box metal4 [expr {-$::gap}] [expr {$y0 + 6.0}] [expr {$y_bar + 0.3}] [expr {$y0 + 7.0}]
+    paint_box metal4 0 [expr {$y0 + 6.0}] 1.0 203.0
 
-    # M2c rings to vss
-    # The tie runs on Metal1 to pass under the d spine. It sits on the source
-    # side of each ring, away from the Metal2 pad of drain strip 0.
-    foreach y [list [expr {$y1 - 0.4}] [expr {$y2 + 0.4}]] {
-        via_stack 1 2 [expr {$xm - 10.71}] $y 0.36
-        paint_box metal2 [expr {$xm - 10.89}] [expr {$y - 0.25}] [expr {$xm - 10.53}] [expr {$y + 0.25}]
-        paint_box metal1 [expr {$gap_bc - 0.5}] [expr {$y - 0.2}] [expr {$xm - 10.53}] [expr {$y + 0.2}]
-        via_stack 1 3 [expr {$gap_bc - 0.2}] $y 0.36
-    }
+    # d down to the Cd3 plates below on Metal5
+    via_stack 3 5 43.0 [expr {$y0 + 1.45}] 0.6
+    paint_box metal5 40.0 166.5 46.0 [expr {$y0 + 1.9}]
 
-    # RL1, RL2 and the bleed in one row above M2c, RL next to s
-    set yr 171.3
-    set x_bleed [expr {$xm - 4.0}]
-    place_cell $load_unit XRBLEED $x_bleed $yr
-    place_cell $load_unit XRL1 [expr {$xm + 2.0}] $yr
-    place_cell $load_unit XRL2 [expr {$xm + 8.0}] $yr
+    # RL1 and RL2 at the right end of the stack, s heads on the s plate
+    # The bleed sits above the stack, its d head over the upper d plate.
+    set yr [expr {$y0 + 7.2}]
+    place_cell $load_unit XRL1 80.0 $yr
+    place_cell $load_unit XRL2 86.0 $yr
+    set x_bleed 64.0
+    place_cell $load_unit XRBLEED $x_bleed [expr {$yr + 8.8}]
     foreach instance {XRBLEED XRL1 XRL2} {
-        aux_path_head_vias $instance
+        summing_stage_head_vias $instance
+    }
+    foreach instance {XRL1 XRL2} {
+        lassign [terminal_xy $instance R2] x y
+        paint_box via3 [expr {$x - 1.7}] [expr {$y - 0.1}] [expr {$x + 1.7}] [expr {$y + 0.1}]
     }
 
-    # s from the RL feet down the right side, doubled on Metal4 for the RL current
-    lassign [terminal_xy XRL1 R2] - yh
-    set s_top [expr {$yh + 0.95}]
-    set s_left [expr {$xm + 0.1}]
-    set s_right [expr {$width - 1.9}]
-    foreach layer {metal3 metal4} {
-        paint_box $layer $s_left 167.6 $s_right $s_top
-        paint_box $layer [expr {$s_right - 2.0}] [expr {$y2 - 0.95}] $s_right $s_top
-    }
-    paint_box via3 [expr {$s_left + 0.3}] 167.9 [expr {$s_right - 0.3}] [expr {$s_top - 0.3}]
-    paint_box via3 [expr {$s_right - 1.7}] [expr {$y2 - 0.65}] [expr {$s_right - 0.3}] 167.9
+    # bleed foot onto the upper d plate on Metal4
+    lassign [terminal_xy XRBLEED R2] x y
+    paint_box metal3 [expr {$x - 1.9}] [expr {$y - 0.3}] [expr {$x + 1.9}] [expr {$y + 0.3}]
+    paint_box metal4 [expr {$x - 1.9}] [expr {$y0 + 5.75}] [expr {$x + 1.9}] [expr {$y + 0.3}]
+    paint_box via3 [expr {$x - 1.6}] [expr {$y - 0.2}] [expr {$x + 1.6}] [expr {$y + 0.2}]
+    paint_box via3 [expr {$x - 1.6}] [expr {$y0 + 6.2}] [expr {$x + 1.6}] [expr {$y0 + 7.0}]
 
-    # bleed foot onto the d spine
-    # The bleed current reaches the riser on Metal4 above the upper plate, clear of the s plate.
-    paint_box metal3 [expr {$x_bleed - 1.9}] 167.0 [expr {$x_bleed + 1.9}] $s_top
-    paint_box metal4 68.5 165.3 [expr {$x_bleed + 1.9}] 167.2
-    paint_box metal4 [expr {$x_bleed - 1.9}] 165.3 [expr {$x_bleed + 1.9}] $s_top
-    paint_box via3 73.9 165.5 [expr {$x_bleed + 1.6}] 166.0
-    paint_box via3 [expr {$x_bleed - 1.6}] 167.3 [expr {$x_bleed + 1.6}] [expr {$s_top - 0.3}]
     # vdd bus over the load tops and trunk to the rail, on Metal3 and Metal4
-    lassign [terminal_xy XRL1 R1] - yt
-    set bus_top [expr {$yt + 4.7}]
     set trunk_left [expr {$width - 9.0}]
     set trunk_right [expr {$width - 2.0}]
-    paint_box metal3 [expr {$x_bleed - 2.0}] [expr {$yt - 0.35}] $trunk_right $bus_top
-    paint_box metal4 [expr {$x_bleed - 2.0}] [expr {$yt + 0.3}] $trunk_right $bus_top
-    paint_box via3 [expr {$x_bleed - 1.6}] [expr {$yt + 0.6}] [expr {$trunk_right - 0.4}] [expr {$bus_top - 0.4}]
-    paint_box metal3 $trunk_left $bus_top $trunk_right 312.0
-    paint_box metal4 $trunk_left $bus_top $trunk_right 312.0
+    lassign [terminal_xy XRL1 R1] - yt
+    set bus_top [expr {$yt + 4.7}]
+    paint_box metal3 78.0 [expr {$yt - 0.35}] $trunk_right $bus_top
+    paint_box metal4 78.0 [expr {$yt + 0.3}] $trunk_right $bus_top
+    paint_box via3 78.4 [expr {$yt + 0.6}] [expr {$trunk_right - 0.4}] [expr {$bus_top - 0.4}]
+    lassign [terminal_xy XRBLEED R1] - yb
+    paint_box metal3 [expr {$x_bleed - 2.0}] [expr {$yb - 0.35}] $trunk_left [expr {$yb + 1.2}]
+    paint_box metal4 [expr {$x_bleed - 2.0}] [expr {$yb - 0.35}] $trunk_left [expr {$yb + 1.2}]
+    paint_box via3 [expr {$x_bleed - 1.6}] [expr {$yb - 0.15}] [expr {$x_bleed + 1.6}] [expr {$yb + 1.0}]
+    paint_box metal3 $trunk_left [expr {$yt - 0.35}] $trunk_right 312.0
+    paint_box metal4 $trunk_left [expr {$yt + 0.3}] $trunk_right 312.0
     paint_box via3 [expr {$trunk_left + 0.4}] $bus_top [expr {$trunk_right - 0.4}] 311.6
 
     # M3 in its own isolated p-well, between C3 and Rs3/Rd3
     set xf 51.0
     set yf 236.5
+    set half [expr {0.255 * $::m3_fingers}]
     place_cell $mos_follower XM3 $xf $yf
-    aux_path_strip_vias XM3 50 1 0.6
-    isolated_well [expr {$xf - 15.0}] [expr {$yf - 4.9}] [expr {$xf + 15.0}] [expr {$yf + 4.9}]
+    summing_stage_strip_vias XM3 $::m3_fingers 1 0.6
+    isolated_well [expr {$xf - $half - 2.25}] [expr {$yf - 4.9}] [expr {$xf + $half + 2.25}] [expr {$yf + 4.9}]
 
     # M3 drains to vdd
     # The Metal3 strap stays below the g3 gate row, and the wide part of the
     # vdd path is on Metal4.
-    set xl [expr {$xf - 12.75}]
-    set xr [expr {$xf + 12.75}]
+    set xl [expr {$xf - $half}]
+    set xr [expr {$xf + $half}]
     paint_box metal3 [expr {$xl - 0.15}] [expr {$yf + 0.45}] [expr {$trunk_left + 0.5}] [expr {$yf + 0.95}]
     paint_box metal3 [expr {$xr + 1.0}] [expr {$yf + 0.45}] [expr {$trunk_left + 0.5}] [expr {$yf + 3.5}]
     paint_box metal4 [expr {$xl - 0.15}] [expr {$yf + 0.45}] [expr {$trunk_left + 0.5}] [expr {$yf + 3.5}]
@@ -937,9 +840,9 @@ proc draw_aux_path {} {
     paint_box metal3 [expr {$xl - 0.75}] [expr {$yf - 2.5}] [expr {$xr + 0.75}] [expr {$yf - 0.45}]
 
     # p-well ring on the sources, n-well ring on vdd
-    via_stack 1 3 [expr {$xf - 13.26}] [expr {$yf - 1.0}] 0.36
-    via_stack 1 3 [expr {$xf + 13.26}] [expr {$yf - 1.0}] 0.36
-    via_stack 1 3 [expr {$xf + 15.03}] [expr {$yf + 1.5}] 0.4
+    via_stack 1 3 [expr {$xl - 0.51}] [expr {$yf - 1.0}] 0.36
+    via_stack 1 3 [expr {$xr + 0.51}] [expr {$yf - 1.0}] 0.36
+    via_stack 1 3 [expr {$xr + 2.28}] [expr {$yf + 1.5}] 0.4
 
     # g3 from the C32 plate to the M3 gate row
     # The pad clears the Metal2 pad of drain strip 0 by 0.25 um.
@@ -948,11 +851,12 @@ proc draw_aux_path {} {
     paint_box metal2 [expr {$xl - 0.5}] [expr {$yg - 0.1}] [expr {$xl + 0.05}] [expr {$yg + 0.1}]
     via_stack 2 5 [expr {$xl - 0.75}] $yg 0.4
     paint_box metal5 23.0 [expr {$yg - 0.4}] [expr {$xl - 0.35}] [expr {$yg + 0.4}]
+
     # Rs3 and Rd3 below M3, tops on one t3 bar
     place_cell $source_res XRS3 40.0 215.805
     place_cell $drive_res XRD3 47.0 214.93
     foreach instance {XRS3 XRD3} {
-        aux_path_head_vias $instance
+        summing_stage_head_vias $instance
     }
     lassign [terminal_xy XRS3 R1] - yt
     paint_box metal3 38.5 [expr {$yt - 0.5}] 48.5 [expr {$yt + 1.5}]
@@ -961,26 +865,40 @@ proc draw_aux_path {} {
     # Rs3 foot to the vss line
     lassign [terminal_xy XRS3 R2] x y
     paint_box metal3 [expr {$gap_ab}] [expr {$y - 1.3}] [expr {$x + 2.0}] [expr {$y + 0.7}]
+    paint_box metal3 [expr {$gap_ab - 1.2}] [expr {$y1 + 0.15}] [expr {$gap_ab + 1.2}] 304.0
 
-    # t3c from the Rd3 foot on TopMetal1 down onto XCD37
+    # t3c from the Rd3 foot on TopMetal1, past the right end of the stack
+    # onto the Cd3 top plates
     lassign [terminal_xy XRD3 R2] x y
     via_stack 3 6 $x $y 0.4
-    paint_box metal6 [expr {$x - 0.9}] 198.0 [expr {$x + 0.9}] [expr {$y + 0.9}]
+    paint_box metal6 [expr {$x - 0.9}] 204.0 [expr {$x + 0.9}] [expr {$y + 0.9}]
+    paint_box metal6 [expr {$x - 0.9}] 204.0 75.0 206.0
+    paint_box metal6 73.0 165.0 75.0 206.0
 
     # Rb3 right above C32, 7 segments of 27.473 um, g3 end at the bottom
-    lassign [aux_path_chain XRB3 $gate_segment 7 6.0 1.2 264.3] rb_g3 rb_aux
+    lassign [summing_stage_chain XRB3 $gate_segment 7 6.0 1.2 264.3] rb_g3 rb_aux
     lassign $rb_g3 x y
-    aux_path_head_pad $x $y
+    summing_stage_head_pad $x $y
     via_stack 2 5 $x $y 0.4
     paint_box metal5 [expr {$x - 0.4}] 247.5 [expr {$x + 0.4}] [expr {$y + 0.2}]
 
-    # Rb3 top to the vbf_aux line
+    # Rb3 top to the CFAUX4 and CFAUX3 top plates
     lassign $rb_aux x y
-    paint_box metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$gap_ab + 0.3}] [expr {$y + 0.6}]
-
-    # vbf_aux up to CFAUX4 and CFAUX3
+    paint_box metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] 28.3 [expr {$y + 0.6}]
     via_stack 2 6 28.0 278.6 0.4
     paint_box metal6 27.1 277.8 28.9 282.0
+
+    # RFAUX beside M3, pin end at the bottom, vb_aux up under the vdd rail
+    lassign [summing_stage_chain XRFAUX $filter_segment 11 78.0 1.2 217.0] aux_in aux_out
+    lassign $aux_out x y
+    summing_stage_head_pad $x $y
+    via_stack 2 6 $x $y 0.4
+    paint_box metal6 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] 249.5
+    lassign $aux_in x y
+    summing_stage_head_pad $x $y
+    paint_box metal2 76.3 [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    paint_box metal2 76.3 [expr {$y - 0.3}] 76.9 $height
+    set pin_aux [list vb_aux metal2 76.3 312.0 76.9 $height]
 
     # y pin up to C31
     paint_box metal4 0 200.0 4.3 203.0
@@ -990,16 +908,15 @@ proc draw_aux_path {} {
     # internal net names
     net_label g3 metal5 6.0 249.0
     net_label t3 metal3 43.5 225.0
-    net_label t3c metal6 47.0 205.0
-    net_label vbf_aux metal2 [expr {$gap_ab}] 150.0
-    net_label vbf_cas metal2 $cas_line 150.0
+    net_label t3c metal6 74.0 190.0
+    net_label d metal3 30.0 [expr {$y0 + 1.45}]
+    net_label vbf_aux metal6 82.8 296.0
+    net_label vbf_cas metal2 $cas_line 120.0
 
     return [list \
         [list vss metal4 0 0 $width 8] \
         [list vdd metal4 0 312 $width $height] \
-        [list y metal4 0 200 2 203] \
-        [list d metal4 0 120 2 126] \
-        [list s metal4 [expr {$width - 2}] 160 $width 164] \
+        [list s metal4 [expr {$width - 2}] [expr {$y0 + 3.06}] $width [expr {$y0 + 5.34}]] \
         $pin_aux $pin_cas]
 }
 
@@ -1134,10 +1051,10 @@ proc draw_output_stage {} {
     paint_box metal4 [expr {$tie_x - 3.5}] 0 [expr {$tie_x + 3.5}] 42.0
 
     # s enters at the left edge onto the Cb top plates
-    paint_box metal4 0 160 3.0 164
-    paint_box via4 0.9 160.4 2.7 163.6
-    paint_box via5 1.1 160.5 2.5 163.5
-    paint_box metal6 0.6 160.0 5.2 164.0
+    paint_box metal4 0 164.0 3.0 168.0
+    paint_box via4 0.9 164.4 2.7 167.6
+    paint_box via5 1.1 164.5 2.5 167.5
+    paint_box metal6 0.6 164.0 5.2 168.0
 
     # bias filter resistors
     # RFBUF is three segments and RBB one, all of the same length, placed as
@@ -1355,16 +1272,19 @@ proc draw_output_stage {} {
     return [list \
         [list vss metal4 0 0 $width 8] \
         [list vdd metal4 0 312 $width 320] \
-        [list s metal4 0 160 2 164] \
+        [list s metal4 0 164 2 168] \
         [list out metal5 [expr {$width - 2}] 150 $width 162] \
         [list vss_buf metal4 [expr {$width - 2}] 20 $width 40] \
         [list vb_buf metal2 72.5 0 73.5 [expr {$top_y + 0.25}]]]
 }
 
 # the core
-# blocks, each in a cell of its own
+# blocks, each in a cell of its own, left to right with 6 um channels
+# The summing stage draws its x, y and vss crossings into the channel on its
+# left, so it reads the channel width.
+set gap 6.0
 set pins [dict create]
-foreach block {input_stage aux_path output_stage} {
+foreach block {input_stage summing_stage output_stage} {
     load $block
     dict set pins $block [draw_$block]
     save $block
@@ -1379,15 +1299,14 @@ proc block_width {block} {
     error "$block has no vdd rail on metal4"
 }
 
-# floor plan, left to right with 6 um channels
-set gap 6.0
+# floor plan
 set origin(input_stage) 0.0
-set origin(aux_path) [expr {[block_width input_stage] + $gap}]
-set origin(output_stage) [expr {$origin(aux_path) + [block_width aux_path] + $gap}]
+set origin(summing_stage) [expr {[block_width input_stage] + $gap}]
+set origin(output_stage) [expr {$origin(summing_stage) + [block_width summing_stage] + $gap}]
 set width [expr {$origin(output_stage) + [block_width output_stage]}]
 
 load lna_core
-foreach block {input_stage aux_path output_stage} {
+foreach block {input_stage summing_stage output_stage} {
     place_cell $block X[string toupper $block] $origin($block) 0
 }
 
@@ -1404,7 +1323,7 @@ proc block_pin {block net {layer ""}} {
 }
 
 # rails across the channels, Metal3 and Metal4
-foreach {left right} {input_stage aux_path aux_path output_stage} {
+foreach {left right} {input_stage summing_stage summing_stage output_stage} {
     set x1 [expr {$origin($left) + [block_width $left] - 1.0}]
     set x2 [expr {$origin($right) + 1.0}]
     foreach {y1 y2} {0 8 312 320} {
@@ -1417,24 +1336,23 @@ foreach {left right} {input_stage aux_path aux_path output_stage} {
 foreach {y1 y2} {0 8 312 320} {
     paint_box metal7 0 $y1 $width $y2
     set y [expr {($y1 + $y2) / 2.0}]
-    foreach x [list 4.0 [expr {$origin(aux_path) - $gap / 2.0}] [expr {$origin(output_stage) - $gap / 2.0}] [expr {$width - 4.0}]] {
+    foreach x [list 4.0 [expr {$origin(summing_stage) - $gap / 2.0}] [expr {$origin(output_stage) - $gap / 2.0}] [expr {$width - 4.0}]] {
         via_stack 4 7 $x $y 3.4
         # TopMetal1 must reach 0.42 um past TopVia1 (TV1.d)
         paint_box metal6 [expr {$x - 2.2}] [expr {$y - 2.2}] [expr {$x + 2.2}] [expr {$y + 2.2}]
     }
 }
 
-# signals across the channels on Metal4
-foreach {net left right} {y input_stage aux_path d input_stage aux_path s aux_path output_stage} {
-    lassign [block_pin $left $net metal4] - x1 y1 - y2
-    lassign [block_pin $right $net metal4] - - - x2 -
-    paint_box metal4 [expr {$x1}] $y1 $x2 $y2
-}
+# s across the second channel on Metal4, down to the Cb entry
+lassign [block_pin summing_stage s metal4] - x1 y1 - y2
+lassign [block_pin output_stage s metal4] - - y3 x2 -
+paint_box metal4 $x1 $y1 $x2 $y2
+paint_box metal4 [expr {$x2 - 3.0}] $y3 $x2 $y2
 
 # ports
 port_label vdd metal7 0 312 $width 320
 port_label vss metal7 0 0 $width 8
-foreach {net block} {in input_stage vb_in input_stage vb_fb input_stage vb_aux aux_path vb_cas aux_path
+foreach {net block} {in input_stage vb_in input_stage vb_fb input_stage vb_aux summing_stage vb_cas summing_stage
                      out output_stage vss_buf output_stage vb_buf output_stage} {
     lassign [block_pin $block $net] layer x1 y1 x2 y2
     port_label $net $layer $x1 $y1 $x2 $y2
