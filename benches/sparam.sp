@@ -20,11 +20,12 @@ sp lin 109 0.6g 6g
 let s21_db = db(s_2_1)
 let s11_db = db(s_1_1)
 
-meas sp s21_min_db min s21_db from=0.6e9 to=5e9
-meas sp s21_6g_min_db min s21_db from=0.6e9 to=6e9
+* meas leaves out a point that lies exactly on from=, so it starts just below 0.6 GHz
+meas sp s21_min_db min s21_db from=0.59e9 to=5e9
+meas sp s21_6g_min_db min s21_db from=0.59e9 to=6e9
 meas sp s21_2g_db find s21_db at=2e9
 meas sp s21_5g_db find s21_db at=5e9
-meas sp s11_max_db max s11_db from=0.6e9 to=5e9
+meas sp s11_max_db max s11_db from=0.59e9 to=5e9
 
 * stability, logarithmic from 10 MHz to 20 GHz
 sp dec 50 10meg 20g

@@ -60,9 +60,9 @@ proc trimcodes::small_signal_deck {code header netlist top} {
         "sp lin 441 0.6g 5g"
         "let s21_db = db(s_2_1)"
         "let s11_db = db(s_1_1)"
-        "meas sp s21_min_db min s21_db from=0.6e9 to=5e9"
+        "meas sp s21_min_db min s21_db from=0.59e9 to=5e9"
         "meas sp s21_2g_db find s21_db at=2e9"
-        "meas sp s11_max_db max s11_db from=0.6e9 to=5e9"
+        "meas sp s11_max_db max s11_db from=0.59e9 to=5e9"
         ".endc"
         ".end"
     } \n]

@@ -5,13 +5,14 @@
 * gate inductor, Q = 10 at 5 GHz
 * The kit has no inductor model, so L1 is a lumped L with its series loss
 * (R = 2*pi*5e9*L1/10). It sits outside the drawn core.
-L1 rfin l1mid 2.0n
-R1 l1mid in 6.28
+L1 rfin l1mid 1.85n
+R1 l1mid in 5.81
 
 * pad-side shunt, first element of the Cp, L1, C_X ladder
-* 18 x 18 um (0.49 pF), tuned with L1 against the extracted core, whose
-* wiring and capacitor plates add about 0.12 pF at x and 0.13 pF at in. With
-* the schematic's 1.6 nH and 0.25 pF, S11 was -7.0 dB at tt.
-XCP1 rfin vss cap_cmim w=18u l=18u
+* 17.5 x 17.5 um (0.46 pF), tuned with L1 on the extracted core over a 50 MHz
+* grid that holds both band edges. S11 peaks near 1.8 GHz at ss_hot and at
+* 5 GHz at ff_cold, and this pair holds both near -8.0 dB. More L1 or Cp
+* helps one of them and loses as much at the other.
+XCP1 rfin vss cap_cmim w=17.5u l=17.5u
 
 .ends lna_match
