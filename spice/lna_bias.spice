@@ -20,11 +20,14 @@ XMCB cas_gate cas_gate cas_source vss sg13_lv_nmos w=5u l=0.5u ng=1
 * 24 kohm, 0.3 V at tt
 XRCB cas_source vss vss rppd w=1u l=92.17u b=0
 
-* degeneration, 953 ohm without the trim branches
-* A third of it is rsil. Its positive tempco lifts Iref at -40 C and trims the
-* rise at 125 C.
-XRS ref_source rsil_top vss rppd w=2u l=4.63u b=0
-XRSIL rsil_top vss vss rsil w=1u l=47.01u b=0
+* degeneration, 969 ohm without the trim branches
+* A fifth of it is rsil. Its positive tempco lifts Iref at -40 C, so that code
+* 00 keeps 52 uA at ss_cold, and trims the rise at 125 C (61 and 123 uA at
+* code 10, bias). With a third in rsil the rise was flatter and the legs took
+* less from it at 125 C, and all rppd left code 00 under 50 uA at ss_cold
+* (runs/attempts/reference-rppd-split-shares).
+XRS ref_source rsil_top vss rppd w=2u l=5.708u b=0
+XRSIL rsil_top vss vss rsil w=1u l=26.69u b=0
 
 * trim, parallel branches of 20.3 and 10.15 kohm
 * Each adds 4.3 percent to the conductance of the degeneration, about 8 percent
@@ -54,33 +57,38 @@ XMPD vt_mirror vt_mirror vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 XRV vt_gate vss vss rppd w=1u l=38.33u b=0
 
 * Replica legs
-* Each leg is fed 38 percent from pgate (Iref, which rises with temperature)
-* and 62 percent from vt_mirror (Vgs/R, which falls), so each leg holds 88 to
-* 96 percent of its tt current at ss_cold and ss_hot. A leg fed from Iref
-* alone lost 36 percent at ss_cold. The core branches lose a few percent more
-* (86 to 88 percent), because the follower legs' PMOS copies have only 0.17 V
-* across them at ss_cold and the M1 replica's drain sits at its gate. Per uA of leg current the
-* pgate copy is 0.608 um and the vt_mirror copy 0.48 um wide, at L = 2 um.
-* Each NMOS copy runs at the finger current of its core device and sits on
-* the core device's source resistance scaled by the finger ratio.
+* Each leg is fed partly from pgate (Iref, which rises with temperature) and
+* partly from vt_mirror (Vgs/R, which falls). vb_in takes 30 percent of its
+* current from pgate and the other legs 34 percent. The core branches then
+* hold 86 to 94 percent of their tt current at ss_cold and 88 to 93 percent at
+* ss_hot (func, schematic core). The follower branches lose most at ss_cold,
+* because their legs' PMOS copies have only 0.17 V across them there, and M1
+* loses most at ss_hot, because the M1 replica's drain sits at its gate.
+* vb_in takes less of Iref than the others because at ss MOS with bcs passives
+* and 125 C, where Iref reaches 170 uA, more M2 current pulls s below the
+* saturation of M2 and M2c (runs/attempts/reference-rppd-only).
+* Per uA taken from each source the pgate copy is 1.6 um and the vt_mirror
+* copy 0.77 um wide, at L = 2 um. Each NMOS copy runs at the finger current of
+* its core device and sits on the core device's source resistance scaled by
+* the finger ratio.
 
 * vb_in: M1 and M2 at 45 uA a finger, 2 fingers, 90 uA
-XMPIN1 vb_in pgate vdd vdd sg13_lv_pmos w=55u l=2u ng=5
-XMPIN2 vb_in vt_mirror vdd vdd sg13_lv_pmos w=43u l=2u ng=4
+XMPIN1 vb_in pgate vdd vdd sg13_lv_pmos w=43.2u l=2u ng=4
+XMPIN2 vb_in vt_mirror vdd vdd sg13_lv_pmos w=48.8u l=2u ng=4
 XMIN vb_in vb_in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * vb_fb: Mf at 40 uA a finger, 2 fingers over 11 x Rsf (3.2 kohm), 80 uA
 * The replica sits in its own isolated p-well with its bulk on its source, as Mf does.
-XMPFB1 vb_fb pgate vdd vdd sg13_lv_pmos w=49u l=2u ng=5
-XMPFB2 vb_fb vt_mirror vdd vdd sg13_lv_pmos w=38u l=2u ng=4
+XMPFB1 vb_fb pgate vdd vdd sg13_lv_pmos w=43.4u l=2u ng=4
+XMPFB2 vb_fb vt_mirror vdd vdd sg13_lv_pmos w=40.8u l=2u ng=4
 XMFB vb_fb vb_fb fb_sink fb_sink sg13_lv_nmos w=4u l=0.13u ng=2
 XRFB fb_sink vss vss rppd w=1u l=12.14u b=0
 * well junction, box around the 2-finger copy
 XISOFB fb_sink vdd vss isolbox l=4.70u w=6.90u
 
-* vb_aux: M3 at 40 uA a finger, 2 fingers over 25 x Rs3 (3.41 kohm), 80 uA
-XMPAUX1 vb_aux pgate vdd vdd sg13_lv_pmos w=49u l=2u ng=5
-XMPAUX2 vb_aux vt_mirror vdd vdd sg13_lv_pmos w=38u l=2u ng=4
+* vb_aux: M3 at 40 uA a finger, 2 fingers over 55 x Rs3 (3.41 kohm), 80 uA
+XMPAUX1 vb_aux pgate vdd vdd sg13_lv_pmos w=43.4u l=2u ng=4
+XMPAUX2 vb_aux vt_mirror vdd vdd sg13_lv_pmos w=40.8u l=2u ng=4
 XMAUX vb_aux vb_aux aux_sink aux_sink sg13_lv_nmos w=4u l=0.13u ng=2
 XRAUX aux_sink vss vss rppd w=1u l=12.92u b=0
 XISOAUX aux_sink vdd vss isolbox l=4.70u w=6.90u
@@ -88,14 +96,14 @@ XISOAUX aux_sink vdd vss isolbox l=4.70u w=6.90u
 * vb_cas: one M2c finger at 60 uA over 3.2 kohm
 * d sits about 0.19 V plus the Vgs difference between this finger and the
 * M2c fingers, which run at 30 to 40 uA, so M2 keeps its saturation at ss_hot.
-XMPCAS1 vb_cas pgate vdd vdd sg13_lv_pmos w=36u l=2u ng=4
-XMPCAS2 vb_cas vt_mirror vdd vdd sg13_lv_pmos w=29u l=2u ng=3
+XMPCAS1 vb_cas pgate vdd vdd sg13_lv_pmos w=32.7u l=2u ng=3
+XMPCAS2 vb_cas vt_mirror vdd vdd sg13_lv_pmos w=30.7u l=2u ng=3
 XMCAS vb_cas vb_cas cas_drop vss sg13_lv_nmos w=2u l=0.13u ng=1
 XRCAS cas_drop vss vss rppd w=1u l=11.98u b=0
 
 * vb_buf: MB at 50 uA a finger, 2 fingers over 35 x RsB (2.35 kohm), 100 uA
-XMPBUF1 vb_buf pgate vdd vdd sg13_lv_pmos w=61u l=2u ng=6
-XMPBUF2 vb_buf vt_mirror vdd vdd sg13_lv_pmos w=48u l=2u ng=5
+XMPBUF1 vb_buf pgate vdd vdd sg13_lv_pmos w=54.5u l=2u ng=5
+XMPBUF2 vb_buf vt_mirror vdd vdd sg13_lv_pmos w=51.2u l=2u ng=5
 XMBUF vb_buf vb_buf buf_sink buf_sink sg13_lv_nmos w=4u l=0.13u ng=2
 XRBUF buf_sink vss vss rppd w=1u l=8.82u b=0
 XISOBUF buf_sink vdd vss isolbox l=4.70u w=6.90u

@@ -73,28 +73,31 @@ XM2 d x vss vss sg13_lv_nmos w=370u l=0.13u ng=185
 XM2C s vbf_cas d vss sg13_lv_nmos w=160u l=0.13u ng=80
 
 * auxiliary follower M3 with its own sink
-* 50 fingers at 40 uA (2.0 mA), in its own isolated p-well like Mf
-XM3 vdd g3 t3 t3 sg13_lv_nmos w=100u l=0.13u ng=50
-* C3 1.2 pF, more than ten times the gate of M3, bottom plates on g3 as Cy's
+* 110 fingers at 40 uA (4.4 mA), in its own isolated p-well like Mf
+* The larger current lets Rd3 fall while M3 keeps 72 percent of its mean on
+* the two-tone peak at ss_cold (iip3), and gm2/gm3e goes from 28.5 to 18.7 at
+* tt on the schematic (probe).
+XM3 vdd g3 t3 t3 sg13_lv_nmos w=220u l=0.13u ng=110
+* C3 1.2 pF, about five times the gate of M3, bottom plates on g3 as Cy's
 XC31 y g3 cap_cmim w=20u l=20u
 XC32 y g3 cap_cmim w=20u l=20u
 * 100 kohm, as on gf, for K near 10 MHz at ff_cold
 XRB3 vbf_aux g3 vss rppd w=0.5u l=192.308u b=0
-* Rs3 136 ohm, 25 x 136 ohm in the replica
-XRS3 t3 vss vss rppd w=4u l=1.831u b=0
-* Rd3 250 ohm
-* M3's signal current reaches d through Rd3 and Cd3. Rd3 at 44 ohm gave
-* 1 dB more S21 but swung M3 to 58 percent of its current and IIP3 to
-* -13.6 dBm at ss_cold.
-XRD3 t3 t3c vss rppd w=4u l=3.583u b=0
-* Cd3 9.5 pF, 3.4 ohm at 5 GHz
+* Rs3 62 ohm, 55 x 62 ohm in the replica, 10 um wide for 4.4 mA
+XRS3 t3 vss vss rppd w=10u l=2.117u b=0
+* Rd3 160 ohm
+* M3's signal current reaches d through Rd3 and Cd3. A lower Rd3 moves the
+* ratio toward the 11 of full cancellation, but the gain ahead of MB costs
+* IIP3 at ss_cold on the schematic. Rd3 at 95 ohm (ratio 11.9) left
+* -9.97 dBm there and 70 ohm -10.18 dBm (runs/attempts/aux-path-full-balance).
+XRD3 t3 t3c vss rppd w=4u l=2.196u b=0
+* Cd3 5.4 pF, 5.9 ohm at 5 GHz against Rd3
+* Seven units gave no more S21 or NF on the schematic, and each unit's bottom
+* plate adds about 6 fF to d in the drawing.
 XCD31 t3c d cap_cmim w=30u l=30u
 XCD32 t3c d cap_cmim w=30u l=30u
 XCD33 t3c d cap_cmim w=30u l=30u
 XCD34 t3c d cap_cmim w=30u l=30u
-XCD35 t3c d cap_cmim w=30u l=30u
-XCD36 t3c d cap_cmim w=30u l=30u
-XCD37 t3c d cap_cmim w=30u l=30u
 
 * summing stage load
 * RL 150 ohm at s. The bleed takes 3.3 mA of M2's current past RL straight
