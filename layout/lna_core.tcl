@@ -140,12 +140,12 @@ proc net_label {net layer x y} {
 
 # sizes that the schematic may change
 # Cin is filled slot by slot down the left column and then the next one.
-# M3 is one row, so beyond about 56 fingers it needs a second row in its
-# well, for which there is room below it.
+# M3 is split over two equal rows in one well, so its count must be even.
 set cin_units 15
-set m3_fingers 50
-set rs3_length 1.831
-set rd3_length 3.583
+set m3_fingers 110
+set rs3_width 10
+set rs3_length 2.117
+set rd3_length 2.196
 
 # input stage
 # input_stage block of the lna_core layout, units in um
@@ -499,11 +499,12 @@ proc summing_stage_strip_vias {instance nf drains_up offset} {
     }
 }
 
-# a row of Via2 along both heads of a 4 um rppd, for the DC current
-proc summing_stage_head_vias {instance} {
+# a row of Via2 along both heads of an rppd, for the DC current
+proc summing_stage_head_vias {instance {width 4.0}} {
+    set half [expr {$width / 2.0 - 0.3}]
     foreach head {R1 R2} {
         lassign [terminal_xy $instance $head] x y
-        paint_box via2 [expr {$x - 1.7}] [expr {$y - 0.1}] [expr {$x + 1.7}] [expr {$y + 0.1}]
+        paint_box via2 [expr {$x - $half}] [expr {$y - 0.1}] [expr {$x + $half}] [expr {$y + 0.1}]
     }
 }
 
@@ -570,9 +571,11 @@ proc draw_summing_stage {} {
     set height 320.0
 
     # device cells
-    set mos_follower [make_device sg13_lv_nmos w 2 l 0.13 nf $::m3_fingers guard 1 conn_gates 1 viasrc 0 viadrn 0]
+    if {$::m3_fingers % 2} { error "M3 needs an even finger count for its two rows" }
+    set m3_row [expr {$::m3_fingers / 2}]
+    set mos_follower [make_device sg13_lv_nmos w 2 l 0.13 nf $m3_row guard 1 conn_gates 1 viasrc 0 viadrn 0]
     set load_unit [make_device rppd w 4 l 4.349 bar 0 guard 0]
-    set source_res [make_device rppd w 4 l $::rs3_length bar 0 guard 0]
+    set source_res [make_device rppd w $::rs3_width l $::rs3_length bar 0 guard 0]
     set drive_res [make_device rppd w 4 l $::rd3_length bar 0 guard 0]
     set filter_segment [make_device rppd w 0.5 l 26.224 bar 0 guard 0]
     set gate_segment [make_device rppd w 0.5 l 27.473 bar 0 guard 0]
@@ -614,13 +617,10 @@ proc draw_summing_stage {} {
     place_cell $cap_big XCFAUX4 $column(A) $row(8)
 
     # Cd3 right below the stack, bottom plates on d
-    place_cell $cap_big XCD31 $column(A) $row(3)
-    place_cell $cap_big XCD32 $column(B) $row(3)
-    place_cell $cap_big XCD33 $column(C) $row(3)
-    place_cell $cap_big XCD34 $column(A) $row(4)
-    place_cell $cap_big XCD35 $column(B) $row(4)
-    place_cell $cap_big XCD36 $column(C) $row(4)
-    place_cell $cap_big XCD37 $column(C) $row(2)
+    place_cell $cap_big XCD31 $column(A) $row(4)
+    place_cell $cap_big XCD32 $column(B) $row(4)
+    place_cell $cap_big XCD33 $column(C) $row(4)
+    place_cell $cap_big XCD34 $column(B) $row(3)
 
     # C3 above the left end of the stack, next to the y crossing
     place_cell $cap_small XC31 13.1 214.8
@@ -636,10 +636,7 @@ proc draw_summing_stage {} {
 
     # Metal5 bridges, d plates
     foreach {x1 y1 x2 y2} {
-        33.0 119.0 34.8 127.0   65.6 119.0 67.4 127.0
-        33.0 146.0 34.8 156.0   65.6 146.0 67.4 156.0
-        10.0 134.1 25.0 135.9   43.0 134.1 58.0 135.9   75.0 134.1 90.0 135.9
-        75.0 101.5 90.0 103.3
+        33.0 146.0 34.8 156.0   65.6 146.0 67.4 156.0   43.0 134.1 58.0 135.9
     } {
         paint_box metal5 $x1 $y1 $x2 $y2
     }
@@ -652,10 +649,7 @@ proc draw_summing_stage {} {
     foreach {x1 y1 x2 y2} {
         64.2 46.0 68.8 61.0   43.0 67.5 58.0 72.1   31.6 79.0 36.2 94.0
         31.6 289.0 36.2 303.0   64.2 289.0 68.8 303.0   75.0 277.0 90.0 282.7
-        31.6 111.0 36.2 126.0   64.2 111.0 68.8 126.0
-        31.6 144.0 36.2 159.0   64.2 144.0 68.8 159.0
-        10.0 132.0 25.0 137.5   43.0 132.0 58.0 137.5   75.0 132.0 90.0 137.5
-        75.0 100.1 90.0 104.7
+        31.6 144.0 36.2 159.0   64.2 144.0 68.8 159.0   43.0 132.0 58.0 137.5
         8.0 223.8 18.0 228.4
     } {
         paint_box metal6 $x1 $y1 $x2 $y2
@@ -749,13 +743,15 @@ proc draw_summing_stage {} {
     # vss buses beyond the gate rows, over the substrate taps
     # The buses stay off the x straps, which the source links cross, and
     # reach the channel, where a Metal3 bar joins them and drops onto the vss
-    # plate of the input stage on Metal4.
+    # plate of the input stage on Metal4. The upper bus also returns M3's
+    # current, so it is taller over its left part.
     set bus_right [expr {$stack_right + 0.2}]
     paint_box metal3 [expr {-$::gap}] [expr {$y0 - 4.5}] $bus_right $low_bus
     paint_box metal3 [expr {-$::gap}] $high_bus $bus_right [expr {$y1 + 3.7}]
-    paint_box metal3 [expr {-$::gap}] [expr {$y0 - 4.5}] -4.3 [expr {$y1 + 3.7}]
-    paint_box metal4 [expr {-$::gap}] [expr {$y0 - 4.5}] -4.3 [expr {$y0 - 0.5}]
-    paint_box via3 -5.8 [expr {$y0 - 4.3}] -4.5 [expr {$y0 - 0.7}]
+    paint_box metal3 [expr {-$::gap}] $high_bus 56.0 [expr {$y1 + 5.0}]
+    paint_box metal3 [expr {-$::gap}] [expr {$y0 - 4.5}] -3.5 [expr {$y1 + 5.0}]
+    paint_box metal4 [expr {-$::gap}] [expr {$y0 - 4.5}] -3.5 [expr {$y0 - 0.5}]
+    paint_box via3 -5.8 [expr {$y0 - 4.3}] -3.7 [expr {$y0 - 0.7}]
     foreach y [list [expr {$y0 - 2.25}] [expr {$y1 + 2.25}]] {
         box 0.5 [expr {$y - 0.2}] [expr {$stack_right - 0.2}] [expr {$y + 0.2}]
         sg13g2::subconn_draw
@@ -818,54 +814,80 @@ proc draw_summing_stage {} {
     paint_box via3 [expr {$trunk_left + 0.4}] $bus_top [expr {$trunk_right - 0.4}] 311.6
 
     # M3 in its own isolated p-well, between C3 and Rs3/Rd3
-    set xf 51.0
-    set yf 236.5
-    set half [expr {0.255 * $::m3_fingers}]
-    place_cell $mos_follower XM3 $xf $yf
-    summing_stage_strip_vias XM3 $::m3_fingers 1 0.6
-    isolated_well [expr {$xf - $half - 2.25}] [expr {$yf - 4.9}] [expr {$xf + $half + 2.25}] [expr {$yf + 4.9}]
-
-    # M3 drains to vdd
-    # The Metal3 strap stays below the g3 gate row, and the wide part of the
-    # vdd path is on Metal4.
+    # Two rows with their sources facing, so that t3 is one plate between
+    # them and their rings overlap on one bar. The drains take the outer
+    # edges and meet at the right end.
+    set xf 53.0
+    set ya 233.6
+    set yb [expr {$ya + 3.18}]
+    set half [expr {0.255 * $m3_row}]
     set xl [expr {$xf - $half}]
     set xr [expr {$xf + $half}]
-    paint_box metal3 [expr {$xl - 0.15}] [expr {$yf + 0.45}] [expr {$trunk_left + 0.5}] [expr {$yf + 0.95}]
-    paint_box metal3 [expr {$xr + 1.0}] [expr {$yf + 0.45}] [expr {$trunk_left + 0.5}] [expr {$yf + 3.5}]
-    paint_box metal4 [expr {$xl - 0.15}] [expr {$yf + 0.45}] [expr {$trunk_left + 0.5}] [expr {$yf + 3.5}]
-    paint_box via3 $xl [expr {$yf + 0.55}] [expr {$xr + 1.0}] [expr {$yf + 0.85}]
-    paint_box via3 [expr {$xr + 1.2}] [expr {$yf + 0.55}] [expr {$trunk_left + 0.3}] [expr {$yf + 3.3}]
+    place_cell $mos_follower XM3_1 $xf $ya
+    place_cell $mos_follower XM3_2 $xf $yb
+    summing_stage_strip_vias XM3_1 $m3_row 0 0.6
+    summing_stage_strip_vias XM3_2 $m3_row 1 0.6
+    isolated_well [expr {$xl - 2.25}] [expr {$ya - 4.9}] [expr {$xr + 2.25}] [expr {$yb + 4.9}]
 
-    # M3 sources to t3
-    paint_box metal3 [expr {$xl - 0.75}] [expr {$yf - 2.5}] [expr {$xr + 0.75}] [expr {$yf - 0.45}]
+    # M3 drains to vdd
+    # Each Metal3 strap stays off its outer g3 gate row, and the wide part of
+    # the vdd path is on Metal4. The lower sheet leaves room at the left end
+    # for t3 to drop through.
+    set drop_right [expr {$xl + 4.0}]
+    paint_box metal3 [expr {$xl - 0.15}] [expr {$yb + 0.45}] [expr {$trunk_left + 0.5}] [expr {$yb + 0.95}]
+    paint_box metal3 [expr {$xr + 1.0}] [expr {$yb + 0.45}] [expr {$trunk_left + 0.5}] [expr {$yb + 3.5}]
+    paint_box metal4 [expr {$xl - 0.15}] [expr {$yb + 0.45}] [expr {$trunk_left + 0.5}] [expr {$yb + 3.5}]
+    paint_box via3 $xl [expr {$yb + 0.55}] [expr {$xr + 1.0}] [expr {$yb + 0.85}]
+    paint_box via3 [expr {$xr + 1.2}] [expr {$yb + 0.55}] [expr {$trunk_left + 0.3}] [expr {$yb + 3.3}]
+    paint_box metal3 [expr {$xl - 0.15}] [expr {$ya - 0.95}] [expr {$xr + 1.0}] [expr {$ya - 0.45}]
+    paint_box metal4 [expr {$drop_right + 0.3}] [expr {$ya - 3.5}] [expr {$xr + 1.0}] [expr {$ya - 0.45}]
+    paint_box via3 [expr {$drop_right + 0.5}] [expr {$ya - 0.85}] [expr {$xr + 0.9}] [expr {$ya - 0.55}]
+    paint_box metal3 [expr {$xr + 1.0}] [expr {$ya - 3.5}] [expr {$xr + 3.5}] [expr {$yb + 3.5}]
+    paint_box metal4 [expr {$xr + 1.0}] [expr {$ya - 3.5}] [expr {$xr + 3.5}] [expr {$yb + 3.5}]
+    paint_box via3 [expr {$xr + 1.2}] [expr {$ya - 3.3}] [expr {$xr + 3.3}] [expr {$yb + 3.3}]
 
-    # p-well ring on the sources, n-well ring on vdd
-    via_stack 1 3 [expr {$xl - 0.51}] [expr {$yf - 1.0}] 0.36
-    via_stack 1 3 [expr {$xr + 0.51}] [expr {$yf - 1.0}] 0.36
-    via_stack 1 3 [expr {$xr + 2.28}] [expr {$yf + 1.5}] 0.4
+    # M3 sources to t3, down through the lower row on Metal4
+    # The plate between the rows is doubled on Metal4 because it carries all
+    # 4.4 mA at its left end.
+    paint_box metal3 [expr {$xl - 0.15}] [expr {$ya + 0.45}] [expr {$xr + 0.75}] [expr {$yb - 0.45}]
+    paint_box metal4 $xl [expr {$ya + 0.45}] [expr {$xr + 0.75}] [expr {$yb - 0.45}]
+    paint_box via3 $drop_right [expr {$ya + 0.65}] [expr {$xr + 0.55}] [expr {$yb - 0.65}]
+    paint_box metal4 $xl [expr {$ya - 2.6}] $drop_right [expr {$ya + 2.6}]
+    paint_box via3 [expr {$xl + 0.2}] [expr {$ya + 0.65}] [expr {$drop_right - 0.2}] [expr {$ya + 2.4}]
+    paint_box via3 [expr {$xl + 0.2}] [expr {$ya - 2.4}] [expr {$drop_right - 0.2}] [expr {$ya - 1.5}]
 
-    # g3 from the C32 plate to the M3 gate row
-    # The pad clears the Metal2 pad of drain strip 0 by 0.25 um.
-    set yg [expr {$yf + 1.22}]
-    paint_box metal2 [expr {$xl - 1.15}] [expr {$yg - 0.25}] [expr {$xl - 0.45}] [expr {$yg + 0.25}]
-    paint_box metal2 [expr {$xl - 0.5}] [expr {$yg - 0.1}] [expr {$xl + 0.05}] [expr {$yg + 0.1}]
+    # p-well rings on the sources, n-well ring on vdd
+    via_stack 1 3 [expr {$xr + 0.51}] [expr {$ya + 1.59}] 0.36
+    via_stack 1 3 [expr {$xr + 2.28}] [expr {$ya + 1.59}] 0.4
+
+    # g3 from the C32 plate to the four gate rows, on a Metal2 bar at the left end
+    # The bridges clear the Metal2 pads of drain strip 0 by 0.25 um.
+    set yg [expr {$yb + 1.22}]
+    paint_box metal2 [expr {$xl - 1.15}] [expr {$ya - 1.47}] [expr {$xl - 0.45}] [expr {$yg + 0.25}]
+    foreach y [list [expr {$ya - 1.22}] [expr {$ya + 1.22}] [expr {$yb - 1.22}] $yg] {
+        paint_box metal2 [expr {$xl - 0.5}] [expr {$y - 0.1}] [expr {$xl + 0.05}] [expr {$y + 0.1}]
+    }
     via_stack 2 5 [expr {$xl - 0.75}] $yg 0.4
     paint_box metal5 23.0 [expr {$yg - 0.4}] [expr {$xl - 0.35}] [expr {$yg + 0.4}]
 
     # Rs3 and Rd3 below M3, tops on one t3 bar
-    place_cell $source_res XRS3 40.0 215.805
-    place_cell $drive_res XRD3 47.0 214.93
-    foreach instance {XRS3 XRD3} {
-        summing_stage_head_vias $instance
-    }
-    lassign [terminal_xy XRS3 R1] - yt
-    paint_box metal3 38.5 [expr {$yt - 0.5}] 48.5 [expr {$yt + 1.5}]
-    paint_box metal3 41.5 [expr {$yt - 0.5}] 45.5 [expr {$yf - 2.0}]
+    # Rs3 carries all of M3's current, so its heads take a full row of vias
+    # and its straps are at least 4 um wide.
+    set yt 222.0
+    set x_rs3 [expr {$xl + 2.6}]
+    set x_rd3 [expr {$x_rs3 + $::rs3_width / 2.0 + 4.0}]
+    place_cell $source_res XRS3 $x_rs3 [expr {$yt - [lindex [dict get $::terminal_table($source_res) R1] 1]}]
+    place_cell $drive_res XRD3 $x_rd3 [expr {$yt - [lindex [dict get $::terminal_table($drive_res) R1] 1]}]
+    summing_stage_head_vias XRS3 $::rs3_width
+    summing_stage_head_vias XRD3
+    paint_box metal3 [expr {$x_rs3 - $::rs3_width / 2.0 - 0.2}] [expr {$yt - 0.5}] [expr {$x_rd3 + 2.2}] [expr {$yt + 1.5}]
+    paint_box metal3 $xl [expr {$yt - 0.5}] $drop_right [expr {$ya - 1.25}]
 
-    # Rs3 foot to the vss line
+    # Rs3 foot to the vss line, which is widened down to the stack
     lassign [terminal_xy XRS3 R2] x y
-    paint_box metal3 [expr {$gap_ab}] [expr {$y - 1.3}] [expr {$x + 2.0}] [expr {$y + 0.7}]
+    paint_box metal3 $gap_ab [expr {$y - 3.3}] [expr {$x + $::rs3_width / 2.0 + 0.2}] [expr {$y + 0.7}]
     paint_box metal3 [expr {$gap_ab - 1.2}] [expr {$y1 + 0.15}] [expr {$gap_ab + 1.2}] 304.0
+    paint_box metal3 [expr {$gap_ab - 2.8}] $high_bus [expr {$gap_ab + 1.2}] [expr {$y + 0.7}]
 
     # t3c from the Rd3 foot on TopMetal1, past the right end of the stack
     # onto the Cd3 top plates
@@ -907,7 +929,7 @@ proc draw_summing_stage {} {
 
     # internal net names
     net_label g3 metal5 6.0 249.0
-    net_label t3 metal3 43.5 225.0
+    net_label t3 metal3 [expr {$xl + 2.0}] 227.0
     net_label t3c metal6 74.0 190.0
     net_label d metal3 30.0 [expr {$y0 + 1.45}]
     net_label vbf_aux metal6 82.8 296.0
@@ -1006,13 +1028,17 @@ proc draw_output_stage {} {
             set other $layer,[expr {$column + $dx}],[expr {$row + $dy}]
             dict set same $side [expr {[info exists plate_net($other)] && $plate_net($other) eq $own}]
         }
+        # Cb's bridges are short tabs, because every bridge of s over gb or
+        # of gb over the substrate loads s.
+        set span $half
+        if {$own in {s gb}} { set span 3.0 }
         if {[dict get $same right]} {
-            paint_box $layer [expr {$x + $half}] [expr {$y - $half}] [expr {$x_next - $half}] [expr {$y + $half}]
+            paint_box $layer [expr {$x + $half}] [expr {$y - $span}] [expr {$x_next - $half}] [expr {$y + $span}]
         }
         if {[dict get $same up]} {
-            paint_box $layer [expr {$x - $half}] [expr {$y + $half}] [expr {$x + $half}] [expr {$y_next - $half}]
+            paint_box $layer [expr {$x - $span}] [expr {$y + $half}] [expr {$x + $span}] [expr {$y_next - $half}]
         }
-        if {[dict get $same right] && [dict get $same up] && [dict get $same diagonal]} {
+        if {$span == $half && [dict get $same right] && [dict get $same up] && [dict get $same diagonal]} {
             paint_box $layer [expr {$x + $half}] [expr {$y + $half}] [expr {$x_next - $half}] [expr {$y_next - $half}]
         }
     }
