@@ -52,14 +52,15 @@ let aux_headroom_mv = (vdd_final - aux_line)*1e3
 let buf_headroom_mv = (vdd_final - buf_line)*1e3
 
 * branch currents against tt
-* The tt currents (A) are typed in from this bench's own tt run on the
-* revision 2 netlist. A netlist change that moves a branch must refresh them
-* from a new tt run, which then prints 100 percent for every branch.
-let m1_tt = 2.8819e-3
-let m2_tt = 6.2551e-3
-let m3_tt = 2.0478e-3
-let mf_tt = 0.90602e-3
-let mb_tt = 7.2131e-3
+* The tt currents (A) are typed in from this bench's own tt run on the drawn
+* core with M3 at 110 fingers. A netlist change that moves a branch must
+* refresh them from a new tt run, which then prints 100 percent for every
+* branch.
+let m1_tt = 2.8799e-3
+let m2_tt = 6.2467e-3
+let m3_tt = 4.4917e-3
+let mf_tt = 0.90542e-3
+let mb_tt = 7.2076e-3
 meas tran m1_ids find @n.xtop.xcore.xm1.nsg13_lv_nmos[ids] at=12u
 meas tran m2_ids find @n.xtop.xcore.xm2.nsg13_lv_nmos[ids] at=12u
 meas tran m3_ids find @n.xtop.xcore.xm3.nsg13_lv_nmos[ids] at=12u

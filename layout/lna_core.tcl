@@ -364,7 +364,7 @@ proc input_stage_feedback {} {
     set my 214.0
     lassign [input_stage_follower $mx $my] xr ys
     place_cell [make_device rppd w 4 l 4.222 bar 0 guard 0] XRSF 123.0 $my
-    place_cell [make_device rppd w 2 l 1.615 bar 0 guard 0] XRF 128.5 212.0
+    place_cell [make_device rppd w 2 l 1.277 bar 0 guard 0] XRF 128.5 212.0
     strap metal3 0.6 $xr $ys 129.5 $ys
 
     # Rsf with f at the top and vss down to the bar

@@ -48,9 +48,11 @@ XCY2 y gf cap_cmim w=20u l=20u
 XRBF vbf_fb gf vss rppd w=0.5u l=192.308u b=0
 * Rsf 292 ohm, 11 x 292 ohm in the replica
 XRSF f vss vss rppd w=4u l=4.222u b=0
-* RF 244 ohm sets Rin with Mf and Rsf: S11 -9.4 dB at tt and -8.1 dB at
-* ss_hot drawn (runs/signoff), -10.4 and -8.5 dB on the schematic (runs/schematic)
-XRF f fb vss rppd w=2u l=1.615u b=0
+* RF 200 ohm sets Rin with Mf and Rsf
+* At 244 ohm the drawn core's Rin at ss_hot left S11 at -7.7 dB near 2 GHz,
+* and no ladder held both that and 5 GHz at ff_cold under -8 dB. The lower Rin
+* costs about 0.3 dB of gain at every corner.
+XRF f fb vss rppd w=2u l=1.277u b=0
 * Cfb 8 units (10.8 pF)
 * Bottom plates on fb, whose substrate capacitance loads x only through Cfb
 * and RF, rather than at the input node itself.
