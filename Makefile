@@ -205,8 +205,9 @@ wiring: layout
 
 # The isolated p-well junctions of Mf, M3 and MB, which Magic does not extract,
 # measured on the schematic: sparam at tt and ss_hot on spice/ as it is and on
-# a copy in build/well-junction/spice/ with the kit's isolbox devices of
-# revision 2 put back (runs/well-junction/isolbox.toml). The figures go to
+# a copy in build/well-junction/spice/ with the kit's isolbox devices put
+# back (runs/well-junction/isolbox.toml), Mf's and MB's as in revision 2 and
+# M3's at its drawn box of 32.6 by 13 um. The figures go to
 # runs/well-junction/ and the S21 difference is printed. signoff sim exits
 # non-zero on the missed s21 row, so a run counts as failed only when its
 # values.csv holds no s21 figure. CI does not run it.
@@ -218,7 +219,7 @@ well-junction:
 	mkdir -p $(WELL_RUN)/spice runs/well-junction
 	cp spice/*.spice $(WELL_RUN)/spice/
 	sed -i -e '/^XMF /a XISOF f vdd vss isolbox l=15.5u w=9.9u' \
-	  -e '/^XM3 /a XISO3 t3 vdd vss isolbox l=15.5u w=12.9u' \
+	  -e '/^XM3 /a XISO3 t3 vdd vss isolbox l=13u w=32.6u' \
 	  -e '/^XMB /a XISOB o vdd vss isolbox l=15.5u w=24.9u' $(WELL_RUN)/spice/lna_core.spice
 	@[ "$$(grep -c '^XISO[F3B] ' $(WELL_RUN)/spice/lna_core.spice)" = 3 ] || \
 	  { echo "well-junction: XMF, XM3 or XMB not found in spice/lna_core.spice" >&2; exit 1; }

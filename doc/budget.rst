@@ -12,7 +12,10 @@ record`` on the sources of the last commit before the core was drawn
 (6db43c4): the ``op`` bench (runs/op), the ``probe`` bench (runs/probe),
 ``nfcheck`` at tt and ss_hot (runs/nfcheck) and the whole sign-off run
 (runs/signoff). Those folders now hold the runs of the drawn core, and the
-README's layout section sets the two side by side.
+README's layout section sets the two side by side. The last section, "The
+redrawn core", is of revision 3 as it now stands: the drawing with the
+summing stage as one stack, M3 at 4.4 mA, the bias legs at 30 and 34 percent
+Iref, and RF at 200 ohm.
 
 Branches at tt
 --------------
@@ -192,3 +195,78 @@ against 5.0 dB. Four attempts (runs/attempts) moved the worst corner by at
 most 0.12 dB, and each lost IIP3, S11 or a crossing. In this kit at 1.08 V,
 the follower drops capped by ss_cold and the buffer input that IIP3 forces
 onto s leave GBW_S at 20 to 25 GHz. The plan needs 42 GHz or more.
+
+The redrawn core
+----------------
+
+The figures in this section are of the drawn core as Magic extracts it, from
+``make record`` on the current sources (runs/signoff, runs/probe) and from
+``make wiring`` (runs/wiring). The summing stage is now one stack: M2 folded
+in two rows of 93 and 92 fingers, M2c's two 40-finger rows between them at
+one end, M1 beside M2 sharing its gate rows, and Cd3 right under the stack.
+The pairing was chosen on a trial extraction of the M2/M2c cell alone
+(``layout/m2_cascode_trial.tcl``, run with Magic in a scratch folder):
+
+=============================================== ========== ==========
+Pairing                                          d wiring   s wiring
+=============================================== ========== ==========
+M2 in one row, M2c in one row on its drain edge  70.3 fF    22.5 fF
+M2 in one row, M2c split over its two halves     73.4 fF    28.3 fF
+M2 in two rows, M2c's two rows between them      74.4 fF    22.2 fF
+=============================================== ========== ==========
+
+The third is half as long as the first for the same load on s, which lets M1
+sit beside M2 and keeps x and y short. About 44 fF of d's wiring is M2's own
+drain strips, whichever pairing is drawn.
+
+Wiring of the signal nets at tt, the sum of the extraction's ``Cw`` lines per
+net (``tools/netwiring.tcl``), against the wire load that the schematic of
+revision 2 estimated:
+
+====== ============= ========= =========================== ==========
+Net    First drawing Now       Largest part now            Schematic
+====== ============= ========= =========================== ==========
+in     192 fF        192 fF    127 fF to vss (Cin plates)  none
+x      183 fF        189 fF    91 fF to vss                20 fF
+y      58 fF         45 fF     33 fF to vss                15 fF
+d      279 fF        134 fF    87 fF to vss (Cd3 plates)   10 fF
+s      75 fF         54 fF     19 fF to d                  10 fF
+gb     93 fF         85 fF     40 fF to vss (Cb plates)    5 fF
+o      221 fF        221 fF    60 fF to vdd                20 fF
+====== ============= ========= =========================== ==========
+
+d lost most, from the stack and from Cd3 going from seven units to four. The
+floorplan's budget (about 30 fF on s and y, 60 fF on d, 100 fF on x and in)
+is met on y only. What is left on s is M2c's own strips and Cb's plate edges,
+and on in and x the plates of Cin and Cfb.
+
+The chain at 2 GHz on the drawn core, from the ``probe`` bench:
+
+=============== ======== ========
+Stage           tt       ss_hot
+=============== ======== ========
+vX/vin (dB)     0.3      1.0
+vY/vX (dB)      12.0     10.3
+vS/vX (dB)      15.4     13.8
+vO/vS (dB)      -5.4     -5.9
+gm2 (mS)        67.2     56.0
+gm3e (mS)       3.4      3.1
+y pole          4.1 GHz  3.6 GHz
+s pole          2.9 GHz  2.7 GHz
+=============== ======== ========
+
+The rebalanced auxiliary path (M3 at 4.4 mA, Rd3 160 ohm) brings gm2/gm3e
+from 28 to 18 to 20. With the redraw and the new match it takes NF at tt from
+5.79 to 5.38 dB. M3's larger input costs y about 60 fF, so y's pole fell from
+4.9 to 4.1 GHz at tt.
+
+From tt to ss_hot the 2 GHz gain loses 1.4 dB, almost all in gm1, gm2 and
+gmB, which follow mobility at 125 C, partly given back by a higher Rin. The
+bias cannot make it up. More current at 125 C takes s below saturation at the
+ss_bcs_hot crossing (8.9 mV of margin on the schematic core), the follower
+lines have 1 to 2 mV to spare at ss_bcs_cold, and IIP3 at ss_cold falls about
+1.2 dB for every dB of cold gain. The recorded attempts (runs/attempts) lift
+the schematic core's gain at ss_hot by about 1 dB only by breaking one of
+those, or the packaged S11 (slow-corner-gain-balance). The 2 GHz gain at
+ss_hot is 8.73 dB (function_corners, runs/signoff), against 8.55 dB before
+the redraw.

@@ -1,14 +1,17 @@
 Design review findings
 ======================
 
-The plan was reviewed three times against the specification. The first two
+The design was reviewed four times against the specification. The first two
 reviews worked concrete cases through it by hand (headroom, range, stability
 and start-up at the worst corner, budgets and the run time of the benches).
 The third came from the runs of the first transistor netlist and of a trial
-copy, and named R10 to R18. This page keeps each finding with its failing
+copy, and named R10 to R18. A fourth came from the drawn core and named R19
+to R25, R29 and R31 (R26 to R28 and R30 concern the IIP3 bias search, which
+is not built yet). This page keeps each finding with its failing
 case, severity, fix, and the bench, corner and figure that covers it. Figures
-come from the whole sign-off run of revision 2 in runs/signoff unless another
-run is named. "Holds" means the covering row is met at every corner it is
+of the first three reviews come from the whole sign-off run of revision 2 at
+the time, and those of the layout table and the fourth review from the run of
+the drawn core in runs/signoff, unless another run is named. "Holds" means the covering row is met at every corner it is
 judged at. "Open" rows are on signoff/pending.
 
 First review
@@ -378,4 +381,108 @@ finding has a note in doc/failures.
      - minor
      - None needed. The margin is kept in view.
      - ``package``: package_rollett_k 1.078
+     - holds
+
+Fourth review: the drawn core
+-----------------------------
+
+The findings below came from the signed-off runs of the first drawing, from
+copies of its extracted netlist and from the core in a package. Figures in the
+last two columns are from runs/signoff of the redrawn core unless another run
+is named. runs/signoff-before-redraw holds the first drawing's sign-off on the
+sweep that holds both band edges, which is the reference for each "before".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 22 10
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Now
+   * - R19
+     - d carried 279 fF of wiring because M2's units were spread over three
+       rows of an interleaved array, and S21 at 5 GHz fell from 5.3 dB on the
+       schematic to 0.6 dB at ss_hot.
+     - serious
+     - The summing stage redrawn as one stack: M2 in two rows, M2c's rows
+       between them, M1 beside M2, Cd3 under the stack, chosen on a trial
+       extraction of the M2/M2c cell (layout/m2_cascode_trial.tcl). d 134 fF,
+       s 54 fF, y 45 fF (runs/wiring).
+     - ``probe``, ``make wiring``; ``sparam`` S21 1.45 dB (ss_hot);
+       core_s21_2g 8.79 dB (ss_hot)
+     - open under s21, function_corners
+   * - R20
+     - function_corners and nf_mismatch, met on the schematic, went back to
+       the pending list when the core was drawn.
+     - serious
+     - Both are run and printed at every landing. The redraw, the rebalance
+       and the new match moved them from 8.55 to 8.73 dB and from 6.08 to
+       5.62 dB, but neither is met.
+     - ``func`` and ``noise`` in ``signoff run``
+     - open, recorded attempts in runs/attempts
+   * - R21
+     - gm2/gm3e was 28 against about 11 for full cancellation, with 6 mW of
+       the power limit unused.
+     - serious
+     - M3 at 110 fingers and 4.4 mA, Rs3 62 ohm, Rd3 160 ohm, Cd3 four units.
+       Full balance (Rd3 95 ohm, ratio 11.9) took IIP3 at ss_cold to
+       -9.97 dBm (runs/attempts/aux-path-full-balance).
+     - ``probe``: gm2/gm3e 19.5 (tt); ``noise`` 5.38 dB (tt); ``iip3``
+       -8.69 dBm (ss_cold); m3_current_floor 77.1 %; power 26.85 mW
+     - partly: the ratio stops at 18 to 20
+   * - R22
+     - Cin's plates put 127 fF on in and the ladder retuned for them cost NF.
+     - moderate
+     - Cin kept at 15 units, because each unit fewer raises S11 at 0.6 GHz at
+       ss_hot by about 0.1 dB and it sits near -8 dB there
+       (runs/attempts/match-ladder-low-l1). RF 200 ohm with L1 1.80 nH and Cp
+       0.46 pF instead.
+     - ``sparam``: S11 -8.27 dB (ff_cold), -8.34 dB (ss_hot)
+     - holds for S11; NF open
+   * - R23
+     - Magic extracts no isolated p-well, so the junctions of Mf, M3 and MB
+       are missing from every extracted figure.
+     - minor
+     - A ``tool:`` row in signoff/pending, and ``make well-junction`` on the
+       schematic with the kit's isolbox devices put back.
+     - runs/well-junction: +0.16 dB of least S21 at tt, +0.10 dB at ss_hot
+     - noted
+   * - R24
+     - With both grounds on 0.5 nH downbonds K is near 1, and the 2 GHz gain
+       in the package is 6 to 8 dB, which nothing read.
+     - moderate
+     - Rows of our own on the packaged S21 at 2 GHz (at least 6.5 dB) and S11
+       (at most -8 dB), and the README states the downbonds the IP needs (0.3
+       nH each). With 0.5 nH K falls to 0.89 at ss_cold.
+     - ``package``: package_s21_2g 6.56 dB, package_s11 -8.08 dB (ss_hot)
+     - holds
+   * - R25
+     - The outer trim codes were not stated.
+     - minor
+     - The datasheet's trim table gives S21, S11, NF, IIP3 and power at every
+       code and corner.
+     - runs/trim (``make record-trim``)
+     - holds
+   * - R29
+     - M2 (185 fingers) and M2c (80) cannot share every d strip, and a
+       full-width M2c would put about 250 fF on s.
+     - moderate
+     - Decided on the trial extraction: M2c's two 40-finger rows between
+       M2's two rows, 74 fF on d and 22 fF on s for the cell alone. Cd3's
+       plates proved larger than budgeted (about 14 fF a unit with fringe),
+       so Cd3 went to four units.
+     - ``make wiring``: d 134 fF, s 54 fF
+     - holds
+   * - R31
+     - The sparam sweep had no point at 0.6, 5 or 6 GHz, so S11 printed
+       -8.30 dB at ff_cold against -7.47 dB at 5 GHz.
+     - serious
+     - A linear sweep from 0.6 to 6 GHz in 50 MHz steps for the band figures
+       in ``sparam`` and ``package``, measured from just below 0.6 GHz
+       because ``meas`` leaves out a point that lies on its start
+       (doc/failures/sweep-band-edges.rst).
+     - ``sparam`` and ``package`` at every corner
      - holds

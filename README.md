@@ -2,7 +2,7 @@
 
 A wideband noise-cancelling low-noise amplifier for GNSS and cellular receivers on IHP SG13G2. It covers 0.6 to 5 GHz from one 1.2 V supply (1.08 to 1.32 V, -40 to 125 C) with a 50 ohm input and output. The input is a resistive-feedback common-source stage whose feedback resistor is driven by a source follower on the main drain, so a larger feedback resistor still matches 50 ohm. An auxiliary path senses the input with a common-source device and the main drain with a second follower, and sums them at one node where the input device's noise cancels. A source follower drives the output, and a constant-gm reference with start-up and a two-bit trim biases every gate through RC-filtered lines. Everything is sg13_lv MOS, rppd, rsil and cap_cmim, in hand-written SPICE.
 
-This is revision 2 of the transistor netlist with lna_core drawn in Magic. Every row is simulated on the core as Magic extracts it from the layout, with lna_bias and lna_match as schematics, at tt, ss_cold, ss_hot and ff_cold. The drawn core meets S11, IIP3, supply rejection, power, stability bare and in a package, start-up and the function of the whole circuit at tt. The wiring and device parasitics of the drawing cost 3.7 dB of S21 at the band edge, so S21, NF, both mismatch rows and the 2 GHz gain at ss_hot miss, as does the branch-share row of the bias. Each miss is listed below and in `signoff/pending`, with the recorded attempts in `runs/attempts/`. A Verilog-A model, fitted to the drawn core at every corner, agrees with the transistors within 0.032 dB in S21 at 2 GHz, and a datasheet collects the figures.
+This is revision 3 of the drawn core: the summing stage redrawn as one compact stack, the auxiliary path rebalanced (M3 at 4.4 mA) and the input retuned for both band edges. Every row is simulated on the core as Magic extracts it from the layout, with lna_bias and lna_match as schematics, at tt, ss_cold, ss_hot and ff_cold, and every in-band figure is taken on a sweep that holds 0.6 and 5 GHz as points. The drawn core meets S11, IIP3, supply rejection, power, stability bare and in a package, start-up and the function of the whole circuit at tt. S21 at the band edge, NF, both mismatch rows and the 2 GHz gain at ss_hot miss, as does the branch-share row of the bias. Each miss is listed below and in `signoff/pending`, with the recorded attempts in `runs/attempts/`. A Verilog-A model, fitted to the drawn core at every corner, agrees with the transistors within 0.081 dB in S21 at 2 GHz, and a datasheet collects the figures.
 
 ## Block diagram
 
@@ -27,11 +27,11 @@ This is revision 2 of the transistor netlist with lna_core drawn in Magic. Every
 | `lna_core` | `spice/lna_core.spice` | in out vdd vss vss_buf vb_in vb_fb vb_aux vb_cas vb_buf |
 | `lna_bias` | `spice/lna_bias.spice` | vdd vss trim1 trim0 vb_in vb_fb vb_aux vb_cas vb_buf |
 
-The summing node is d, the source of the cascode M2c. M2 sinks its signal current from d, and M3's follower drives Rd3 and Cd3 into d. RL loads s, and the bleed Rbleed carries 3.3 mA of M2's current from vdd straight into d, so that s keeps room for M2c at 1.08 V. The three followers sit in the kit's isolated p-well with their bulk on their source, which raises their gain, and LVS checks the bulk on the source. Magic extracts no well junction, so neither the schematic nor the extraction carries it (see the layout section). Every replica leg of `lna_bias` mixes Iref with a Vgs/R current, whose tempcos cancel, so each leg holds 88 to 96 percent of its tt current at the slow corners.
+The summing node is d, the source of the cascode M2c. M2 sinks its signal current from d, and M3's follower drives Rd3 and Cd3 into d. RL loads s, and the bleed Rbleed carries about 3.3 mA of M2's current from vdd straight into d, so that s keeps room for M2c at 1.08 V. The three followers sit in the kit's isolated p-well with their bulk on their source, which raises their gain, and LVS checks the bulk on the source. Magic extracts no well junction, so neither the schematic nor the extraction carries it (see the layout section). Every replica leg of `lna_bias` mixes Iref with a Vgs/R current, whose tempcos cancel: the vb_in leg takes 30 percent of its current from Iref and the others 34 percent. The core's branches then hold 86 to 94 percent of their tt current at the slow corners.
 
-vss_buf is the ground of the output buffer's sink RsB and is tied to vss on the board. In a package both ground pins must be downbonded to the exposed paddle, because with bond wires of 1 nH on the grounds K falls below 1 near 7 GHz (`doc/failures/package-instability.rst`).
+vss_buf is the ground of the output buffer's sink RsB and is tied to vss on the board. In a package both ground pins must be downbonded to the exposed paddle with at most 0.3 nH each (about 0.5 mm of 25 um gold wire). The `package` bench holds the IP in a QFN with 1 nH supply and output bond wires and those downbonds, and there it keeps 6.56 to 8.55 dB of gain at 2 GHz, S11 under -8.08 dB and K above 1.079 at every corner (runs/signoff). The downbonds degenerate M1, M2 and the decoupling's return, which costs 2.2 to 2.9 dB of the bare gain. On the netlist before the redraw, scratch runs of the package deck with longer downbonds gave S11 above -8 dB with 0.4 nH, K of 0.89 at ss_cold with 0.5 nH and 0.65 with 1 nH. They were not repeated on this revision and are not recorded (`doc/failures/package-instability.rst` has the earlier analysis).
 
-The trim pins are static CMOS levels. Code `10` (trim1 high, trim0 low) is the mid code, at which every figure is taken, with 100 uA of reference current at tt. Each step moves the reference by 7 to 10 percent, rising from `00` to `11`. The trim acts on the Iref part of each leg, which is 38 percent of it. L1 is a lumped inductor with its Q = 10 loss, since the kit has no inductor model.
+The trim pins are static CMOS levels. Code `10` (trim1 high, trim0 low) is the mid code, at which every figure is taken, with 100 uA of reference current at tt. Each step moves the reference by 7 to 10 percent, rising from `00` to `11`. The trim acts on the Iref part of each leg, which is 30 to 34 percent of it. L1 is a lumped inductor with its Q = 10 loss, since the kit has no inductor model.
 
 ## Results
 
@@ -39,27 +39,27 @@ All figures are at mid code, from the whole sign-off run recorded in `runs/signo
 
 | Figure | Limit | tt | Worst (corner) | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| S21, 0.6 to 5 GHz | at least 10 dB | 2.93 dB | 1.29 dB (ss_hot) | extracted | runs/signoff | missed |
-| NF, 1 to 5 GHz, 290 K source | at most 5.0 dB | 5.79 dB | 7.28 dB (ss_hot) | extracted | runs/signoff | missed |
-| S11, 0.6 to 5 GHz | at most -8 dB | -9.39 dB | -8.09 dB (ss_hot) | extracted | runs/signoff | met as printed; -7.47 dB at 5 GHz at ff_cold (runs/curves), which the bench's grid leaves out |
-| IIP3, 2.0 and 2.1 GHz at -30 dBm | at least -10 dBm | -7.15 dBm | -8.56 dBm (ss_cold) | extracted | runs/signoff | met |
-| Supply rejection, 20 to 500 MHz | at least 10 dB | 15.4 dB | 14.2 dB (ss_hot) | extracted | runs/signoff | met |
-| Power, idle, mid code | at most 30 mW (tt) | 23.9 mW | | extracted | runs/signoff | met |
-| S21, 0.6 to 6 GHz (stretch) | at least 10 dB | -0.42 dB | -2.16 dB (ss_hot) | extracted | runs/signoff | missed |
+| S21, 0.6 to 5 GHz | at least 10 dB | 2.96 dB | 1.45 dB (ss_hot) | extracted | runs/signoff | missed |
+| NF, 1 to 5 GHz, 290 K source | at most 5.0 dB | 5.38 dB | 6.80 dB (ss_hot) | extracted | runs/signoff | missed |
+| S11, 0.6 to 5 GHz | at most -8 dB | -9.18 dB | -8.27 dB (ff_cold) | extracted | runs/signoff | met |
+| IIP3, 2.0 and 2.1 GHz at -30 dBm | at least -10 dBm | -7.15 dBm | -8.69 dBm (ss_cold) | extracted | runs/signoff | met |
+| Supply rejection, 20 to 500 MHz | at least 10 dB | 15.3 dB | 14.2 dB (ss_hot) | extracted | runs/signoff | met |
+| Power, idle, mid code | at most 30 mW (tt) | 26.85 mW | | extracted | runs/signoff | met |
+| S21, 0.6 to 6 GHz (stretch) | at least 10 dB | -0.16 dB | -1.73 dB (ss_hot) | extracted | runs/signoff | missed |
 | IIP3 (stretch) | at least -5 dBm (tt) | -7.15 dBm | | extracted | runs/signoff | missed |
-| Rollett K, 10 MHz to 20 GHz | above 1 | 207 | 182 (ss_cold) | extracted | runs/signoff | met |
-| Rollett delta, 10 MHz to 20 GHz | below 1 | 0.995 | 0.997 (ff_cold) | extracted | runs/signoff | met |
-| Iref after a supply ramp | at least 50 uA | 100.2 uA | 63.7 uA (ss_cold) | schematic (lna_bias) | runs/signoff | met |
-| Start-up time | at most 10 us | 5.7 us | 7.3 us (ss_cold) | extracted | runs/signoff | met |
-| Gain of a 2 GHz tone, whole circuit from a ramp | at least 10 dB (tt) | 10.08 dB | | extracted | runs/signoff | met |
-| The same at every corner | at least 10 dB | 10.08 dB | 8.55 dB (ss_hot) | extracted | runs/signoff | missed |
-| Output quiet after start-up and after a kick | at most 2 mV | 1.6 uV | 6.2 uV (ss_cold) | extracted | runs/signoff | met |
-| NF over 30 mismatch samples | at most 5.0 dB | | 6.08 dB | extracted | runs/signoff | missed |
-| S21 over 30 mismatch samples | at least 10 dB | | 2.19 dB | extracted | runs/signoff | missed |
-| NF at 2 GHz, .noise against the closed form | at most 1.0 dB (tt) | 0.33 dB | | extracted | runs/signoff | met |
-| Model S21 at 2 GHz against the transistors | at most 1.0 dB | 0.010 dB | 0.032 dB (ss_cold) | model against extracted | runs/signoff | met |
+| Rollett K, 10 MHz to 20 GHz | above 1 | 199 | 167 (ss_cold) | extracted | runs/signoff | met |
+| Rollett delta, 10 MHz to 20 GHz | below 1 | 0.996 | 0.998 (ff_cold) | extracted | runs/signoff | met |
+| Iref after a supply ramp | at least 50 uA | 100.2 uA | 61.2 uA (ss_cold) | schematic (lna_bias) | runs/signoff | met |
+| Start-up time | at most 10 us | 5.6 us | 7.2 us (ss_cold) | extracted | runs/signoff | met |
+| Gain of a 2 GHz tone, whole circuit from a ramp | at least 10 dB (tt) | 10.12 dB | | extracted | runs/signoff | met |
+| The same at every corner | at least 10 dB | 10.12 dB | 8.73 dB (ss_hot) | extracted | runs/signoff | missed |
+| Output quiet after start-up and after a kick | at most 2 mV | 1.6 uV | 6.3 uV (ss_cold) | extracted | runs/signoff | met |
+| NF over 30 mismatch samples | at most 5.0 dB | | 5.62 dB | extracted | runs/signoff | missed |
+| S21 over 30 mismatch samples | at least 10 dB | | 2.33 dB | extracted | runs/signoff | missed |
+| NF at 2 GHz, .noise against the closed form | at most 1.0 dB (tt) | 0.31 dB | | extracted | runs/signoff | met |
+| Model S21 at 2 GHz against the transistors | at most 1.0 dB | 0.058 dB | 0.081 dB (ss_cold) | model against extracted | runs/signoff | met |
 
-The `sparam` bench takes its in-band figures on a logarithmic grid whose last point below 5 GHz is 4.79 GHz. On the 50 MHz grid of `runs/curves`, S11 at 5 GHz is -7.47 dB at ff_cold, so the S11 row, printed as met, misses at the band edge, and S21 at 5 GHz is 0.61 dB at ss_hot against the 1.29 dB printed. This is listed in `signoff/pending` until the benches sweep both band edges.
+The `sparam` and `package` benches take their in-band figures on a linear sweep from 0.6 to 6 GHz in 50 MHz steps, which holds both band edges, and keep a logarithmic sweep from 10 MHz to 20 GHz for K and delta (`doc/failures/sweep-band-edges.rst`). The sign-off of the first drawing on that sweep is kept in `runs/signoff-before-redraw` as the reference for this revision: S11 was -7.47 dB at ff_cold at 5 GHz there, and S21 0.61 dB at ss_hot.
 
 The datasheet (`doc/datasheet.md`) gives every figure with its condition, minimum, typical and maximum, source and run, the figures at each trim code, and the main curves.
 
@@ -67,55 +67,61 @@ Rows of our own, on the same run:
 
 | Figure | Limit | Worst (corner) | Source | Run | Status |
 |---|---|---|---|---|---|
-| Least trim step | at least 5 % | 7.33 % (ff_cold) | schematic (lna_bias) | runs/signoff | met |
-| Greatest trim step | at most 15 % | 9.51 % (ss_hot) | schematic (lna_bias) | runs/signoff | met |
-| Start-up leg current after settling | at most 1 % of Iref | 2.6e-8 % (ss_hot) | schematic (lna_bias) | runs/signoff | met |
-| Iref after a 100 us ramp | at least 50 uA | 63.7 uA (ss_cold) | schematic (lna_bias) | runs/signoff | met |
-| Output 30 to 50 ns after a 1 mV kick | at most 2 mV | 0.39 nV (ff_cold) | extracted | runs/signoff | met |
-| Least current over the two-tone window: M3, Mf, MB, M2c | at least 33 % of the mean | 72.4, 55.0, 49.2, 63.7 % | extracted | runs/signoff | met |
-| Mf and MB gate lines below VDD, slow corners | at least 150 mV | 169 and 174 mV (ss_cold) | extracted | runs/signoff | met |
-| K and delta in the stated QFN package | K above 1, delta below 1 | 1.078 and 0.997 (ff_cold) | extracted | runs/signoff | met |
-| Output after a kick in the package | at most 2 mV | 59 pV (ss_cold) | extracted | runs/signoff | met |
-| Least branch current against tt (M1, M2, M3, Mf, MB), slow corners | at least 90 % | 85.6 % (ss_cold) | extracted | runs/signoff | missed |
-| gm/gds of M2 and of M2c, slow corners | at least 5 | 6.9 and 10.9 (ss_hot) | extracted | runs/signoff | met |
-| s above the Vdsat of M2 and M2c, slow corners | at least 0 mV | 146 mV (ss_hot) | extracted | runs/signoff | met |
-| nfcheck error at 125 C | at most 1.0 dB | 0.55 dB (ss_hot) | extracted | runs/signoff | met |
-| Model S21 against the transistors, 0.6 to 5 GHz | at most 1.0 dB | 0.22 dB (ff_cold) | model against extracted | runs/signoff | met |
-| Model S11 against the transistors, 0.6 to 5 GHz | at most 1.0 dB | 0.09 dB (ss_hot) | model against extracted | runs/signoff | met |
-| Model NF against the transistors, 1 to 5 GHz | at most 0.5 dB | 0.29 dB (ss_hot) | model against extracted | runs/signoff | met |
-| Model IIP3 against the transistors, 2.0 and 2.1 GHz | at most 0.5 dB | 0.18 dB (ss_cold) | model against extracted | runs/signoff | met |
-| S21 at 2 GHz of the drawn core alone (`signoff/lna_core.toml`) | at least 10 dB | 8.61 dB (ss_hot) | extracted | build/signoff/lna_core of the same sources, not recorded | missed |
+| Least trim step | at least 5 % | 7.52 % (ff_cold) | schematic (lna_bias) | runs/signoff | met |
+| Greatest trim step | at most 15 % | 9.06 % (ss_hot) | schematic (lna_bias) | runs/signoff | met |
+| Start-up leg current after settling | at most 1 % of Iref | 1.8e-8 % (ss_hot) | schematic (lna_bias) | runs/signoff | met |
+| Iref after a 100 us ramp | at least 50 uA | 61.1 uA (ss_cold) | schematic (lna_bias) | runs/signoff | met |
+| Output 30 to 50 ns after a 1 mV kick | at most 2 mV | 0.36 nV (tt) | extracted | runs/signoff | met |
+| Least current over the two-tone window: M3, Mf, MB, M2c | at least 33 % of the mean | 77.1, 55.3, 48.6, 63.2 % | extracted | runs/signoff | met |
+| Mf and MB gate lines below VDD, slow corners | at least 150 mV | 167 and 173 mV (ss_cold) | extracted | runs/signoff | met |
+| K and delta in the stated QFN package | K above 1, delta below 1 | 1.079 and 0.998 (ff_cold) | extracted | runs/signoff | met |
+| Output after a kick in the package | at most 2 mV | 77 pV (ff_cold) | extracted | runs/signoff | met |
+| S21 at 2 GHz in the package | at least 6.5 dB | 6.56 dB (ss_hot) | extracted | runs/signoff | met |
+| S11 in the package, 0.6 to 5 GHz | at most -8 dB | -8.08 dB (ss_hot) | extracted | runs/signoff | met |
+| Least branch current against tt (M1, M2, M3, Mf, MB), slow corners | at least 90 % | 86.0 % (ss_cold) | extracted | runs/signoff | missed, recorded out of reach |
+| gm/gds of M2 and of M2c, slow corners | at least 5 | 6.98 and 10.5 (ss_hot) | extracted | runs/signoff | met |
+| s above the Vdsat of M2 and M2c, slow corners | at least 0 mV | 131 mV (ss_hot) | extracted | runs/signoff | met |
+| nfcheck error at 125 C | at most 1.0 dB | 0.53 dB (ss_hot) | extracted | runs/signoff | met |
+| Model S21 against the transistors, 0.6 to 5 GHz | at most 1.0 dB | 0.32 dB (ff_cold) | model against extracted | runs/signoff | met |
+| Model S11 against the transistors, 0.6 to 5 GHz | at most 1.0 dB | 0.70 dB (ss_cold) | model against extracted | runs/signoff | met |
+| Model NF against the transistors, 1 to 5 GHz | at most 0.5 dB | 0.19 dB (ss_hot) | model against extracted | runs/signoff | met |
+| Model IIP3 against the transistors, 2.0 and 2.1 GHz | at most 0.5 dB | 0.19 dB (ss_cold) | model against extracted | runs/signoff | met |
+| S21 at 2 GHz of the drawn core alone (`signoff/lna_core.toml`) | at least 10 dB | 8.79 dB (ss_hot) | extracted | build/signoff/lna_core of the same sources, not recorded | missed |
 
 ## Layout
 
 ![lna_core layout](doc/layout.png)
 
-`layout/lna_core.tcl` draws the core on the kit's Magic generators and `make layout` builds it into `build/layout/lna_core.gds` (the picture comes from `make layout-png`, which runs `tools/layout_png.py`). The core is 553 by 320 um (0.177 mm2), and the extraction holds 2644 fF of wiring capacitance, both from signoff's pex of the drawn core. It is drawn as three blocks side by side, with the signal from left to right: the input stage (Cin, Cfb, the M1/M2 array, Mf, RD, RF, Rsf), the auxiliary path with the summing load (M2c, M3, Cd3, RL and the bleed, two bias filters) and the output stage (Cb, MB, RsB, Cout, the vb_buf filter and the four decoupling arrays). `in` enters on the left edge on Metal5 and `out` leaves on the right edge, vss and vdd run as Metal3, Metal4 and TopMetal2 rails along the bottom and top, and `vss_buf` has its own pin on the right edge, clear of every substrate tap. The bias pins are Metal2 strips at the bottom edge. DRC (the kit's KLayout deck) is clean, LVS matches, and a planted open strap on d is caught by LVS (`tests/faults/open_summing_strap.patch`).
+`layout/lna_core.tcl` draws the core on the kit's Magic generators and `make layout` builds it into `build/layout/lna_core.gds` (the picture comes from `make layout-png`, which runs `tools/layout_png.py`). The core is 553 by 320 um (0.177 mm2), and the extraction holds 2539 fF of wiring capacitance (the `Cw` lines of a tt run, `make wiring`). It is drawn as three blocks side by side, with the signal from left to right. The input stage holds Cin, Cfb, Mf, RD, RF and Rsf. The summing stage holds the signal spine: M1, M2 and M2c in one stack with Cd3 right under it, the M3 path above, and RL and the bleed at the stack's right end, with the vb_aux and vb_cas filters at its top and bottom edges. The output stage holds Cb, MB, RsB, Cout, the vb_buf filter and the four decoupling arrays. `in` enters on the left edge on Metal5 and `out` leaves on the right edge, vss and vdd run as Metal3, Metal4 and TopMetal2 rails along the bottom and top, and `vss_buf` has its own pin on the right edge, clear of every substrate tap. The bias pins are Metal2 strips at the bottom edge. DRC (the kit's KLayout deck) is clean, LVS matches, and a planted open on d between M2 and M2c is caught by LVS (`tests/faults/open_summing_strap.patch`).
+
+The stack was chosen on a trial extraction of the M2/M2c cell alone (`layout/m2_cascode_trial.tcl`, which Magic runs in a scratch folder with the kit's rc file and which prints each pairing's wiring on d and s). M2 is folded in two rows of 93 and 92 fingers with M2c's two 40-finger rows between them, which puts 74 fF on d and 22 fF on s in the cell alone and is half as long as one row of M2. `doc/budget.rst` has the trial's table.
 
 What is matched:
 
 | Devices | How |
 |---|---|
-| M1 and M2 | 14 and 37 equal 5-finger units in three rows of 19, one orientation, a dummy unit at each row end, each row mirror-symmetric about its centre unit, so both centroids fall on the centre of the array |
+| M1 and M2 | two adjacent arrays in one orientation, M1 (two rows of 35 fingers) beside M2 (93 and 92) sharing their gate rows, with a two-finger dummy at each end of each row |
 | RL1, RL2 and the bleed | one 4 um by 4.349 um rppd unit each, side by side in one row |
-| RD, Rsf, Rs3, Rd3 | 4 um wide, vertical |
-| Mf, M3, MB | each in its own isolated p-well, bulk on the source, fingers in one direction |
+| RD, Rsf, Rd3 | 4 um wide, vertical; Rs3 10 um wide for M3's 4.4 mA |
+| Mf, M3, MB | each in its own isolated p-well, bulk on the source, fingers in one direction; M3 in two rows of 55 fingers with their sources on one shared plate |
+
+Wiring of the signal nets at tt (`runs/wiring`, from `make wiring`), against the first drawing: d 134 fF (279), s 54 fF (75), y 45 fF (58), x 189 fF (183), in 192 fF (192). d lost most, from the stack and from Cd3 going to four units. What is left on s is M2c's own strips and Cb's plate edges, and on in and x the plates of Cin and Cfb.
 
 Schematic and extracted side by side, at the worst corner of each row (schematic: `make record-schematic` into `runs/schematic`, the same netlist with the schematic core and no mismatch; extracted: `runs/signoff`):
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| S21 least, 0.6 to 5 GHz | 5.34 dB (ss_hot), 6.67 dB at tt | 1.29 dB (ss_hot), 2.93 dB at tt |
-| NF greatest, 1 to 5 GHz | 6.01 dB (ss_hot), 4.92 dB at tt | 7.28 dB (ss_hot), 5.79 dB at tt |
-| S11 greatest | -8.45 dB (ss_hot) | -8.09 dB (ss_hot) |
-| IIP3 | -9.28 dBm (ss_cold) | -8.56 dBm (ss_cold) |
-| Supply rejection | 15.7 dB (ss_hot) | 14.2 dB (ss_hot) |
-| 2 GHz gain, whole circuit | 10.16 dB (ss_hot) | 8.55 dB (ss_hot) |
-| Rollett K | 131 (ss_hot) | 182 (ss_cold) |
+| S21 least, 0.6 to 5 GHz | 5.17 dB (ss_hot), 6.46 dB at tt | 1.45 dB (ss_hot), 2.96 dB at tt |
+| NF greatest, 1 to 5 GHz | 5.73 dB (ss_hot), 4.61 dB at tt | 6.80 dB (ss_hot), 5.38 dB at tt |
+| S11 greatest | -9.83 dB (ss_hot) | -8.27 dB (ff_cold) |
+| IIP3 | -9.34 dBm (ss_cold) | -8.69 dBm (ss_cold) |
+| Supply rejection | 15.5 dB (ss_hot) | 14.2 dB (ss_hot) |
+| 2 GHz gain, whole circuit | 10.13 dB (ss_hot) | 8.73 dB (ss_hot) |
+| Power at tt | 26.85 mW | 26.85 mW |
 
-Most of the loss is capacitance at the three signal nodes, which the stage probe measures at 5 GHz and tt (`runs/probe`): y carries 298 fF against 218 fF on the schematic of revision 2 and s 442 fF against 332 fF, which moves their poles from 6.3 to 4.9 GHz and from 3.7 to 2.8 GHz, and x gains about 0.12 pF. The first drawing lost more (`runs/attempts/layout-first-drawing`). The devices' own source and drain strips and the capacitor plates now hold most of what is left, and `doc/design_review.rst` lists each finding with its node and capacitance. The match (L1 2.0 nH, Cp 0.49 pF) was retuned for the drawn core's input, which brought S11 back under -8 dB at every corner (`runs/attempts/match-schematic-ladder`).
+Most of the loss is capacitance at the signal nodes, which the stage probe measures at 5 GHz (`runs/probe`): y carries 360 fF at tt and s 428 fF, so their poles sit at 4.1 and 2.9 GHz, and the input's plates and wiring load x and in. M3's larger input put about 60 fF back on y. The first drawing lost more (`runs/attempts/layout-first-drawing`, `runs/signoff-before-redraw`). The match (L1 1.80 nH, Cp 0.46 pF) and RF (200 ohm) were retuned for the drawn core's input, which holds S11 under -8 dB at both band edges (`doc/failures/input-match-band-edges.rst`).
 
-Two things of the silicon are not in the simulated netlist. Magic extracts no isolated p-well junction: on the schematic the three junctions added 0.19 dB to the least S21 at tt (`runs/well-junction`). The M1/M2 units have their gate contacts on one end and source and drain contacts over half of each finger, to cut the drain-to-gate coupling, and the C-only extraction sees neither the higher gate resistance nor the contact resistance. Wire resistance is not extracted either (`parasitics = "c"`).
+Some things of the silicon are not in the simulated netlist. Magic extracts no isolated p-well junction: on the schematic the three junctions add 0.16 dB to the least S21 at tt and 0.10 dB at ss_hot (`make well-junction`, `runs/well-junction`), and `signoff/pending` carries this as a `tool:` row. The M1 and M2 rows have their gate contacts on one end and source and drain contacts over half of each finger, to cut the drain-to-gate coupling, and the C-only extraction sees neither the higher gate resistance nor the contact resistance. Wire resistance is not extracted either (`parasitics = "c"`), and no check reads the current density of the vss return, which carries about 9 mA on Metal3 in the summing stage.
 
 ## Design budget
 
@@ -134,7 +140,21 @@ On the schematic, S21 at 5 GHz is the limit. Node s carries 0.33 pF against 131 
 | Replica of M1 and M2 under a cascode, drain at d | +0.04 dB; branch share 85.6 %, s 59 mV below saturation at a crossing | no (runs/attempts/replica-at-m2-drain) |
 | Follower legs' vt_mirror copies three times wide | +0.12 dB; branch share 87.1 %, lines 130 mV at a crossing | no (runs/attempts/follower-legs-saturated) |
 
-`doc/budget.rst` has the chain stage by stage, the node table, the noise shares at tt and 125 C and the headroom at 1.08 V, and `doc/design_review.rst` has the review findings and what covers each. The crossings of the ranges (ff at 125 C and 1.08 V, ss MOS with bcs passives, ff MOS with wcs passives) are run by `make crossings` and kept in `runs/crossings/`. The 2 GHz gain of the whole circuit misses there at the two hot, low-supply crossings (9.40 and 9.49 dB), as does the branch share at ff MOS with wcs passives. These are listed in `signoff/pending`.
+Revision 3 moved the drawn core with the levers below, each measured with `signoff sim` of one bench at one corner (`--samples 0`) on the drawn core before and after the change, and then all together in runs/signoff. The dropped ones are recorded in `runs/attempts/` with their tables.
+
+| Lever | Measured effect | Kept |
+|---|---|---|
+| Summing stage redrawn as one stack (M1, M2, M2c, Cd3) | d wiring 279 to 174 fF; S21 at 2 GHz at ss_hot 8.61 to 8.75 dB, least S21 there 0.61 to 0.97 dB; S11 at ff_cold 0.2 dB worse | yes |
+| M3 at 4.4 mA, Rd3 160 ohm, Cd3 four units, and the bias mix of 30 and 34 percent Iref | gm2/gm3e 28 to 19.5 (tt); S21 at 2 GHz at ss_hot 8.75 to 9.05 dB on the drawn core, least S21 0.97 to 1.46 dB; NF at tt 0.3 dB lower on the schematic core; power 23.9 to 26.9 mW | yes |
+| RF 200 ohm with L1 1.80 nH | S11 worst -7.73 to -8.27 dB; S21 at 2 GHz at ss_hot 9.05 to 8.79 dB | yes |
+| Full balance, Rd3 95 ohm | NF -0.4 dB and +0.5 dB at 2 GHz on the schematic core, IIP3 -9.97 dBm at ss_cold | no (runs/attempts/aux-path-full-balance) |
+| Bias legs half from Iref | +0.2 dB at ss_hot, branch share 81.8 % at ss_cold | no (runs/attempts/bias-mix-half-iref) |
+| Reference of rppd only, with or without split shares | +0.23 to 0.25 dB at ss_hot; s below saturation at ss_bcs_hot, or code 00 under 50 uA at ss_cold | no (runs/attempts/reference-rppd-only, reference-rppd-split-shares) |
+| RL 200 ohm with a wider bleed, or Iref shares on the summing legs, or the cascode line on rsil | +1.0 to 1.3 dB at ss_hot on the schematic core; IIP3 -10.35 to -10.94 dBm at ss_cold, NF at tt 0.12 to 0.28 dB higher | no (runs/attempts/summing-load-wide-bleed, summing-load-iref-shares, cascode-line-rsil) |
+| RL 200 ohm, bleed 240 ohm, vb_in from Vgs/R only | +1.1 dB at ss_hot on the schematic core; S11 in the package -7.65 dB at ss_hot, branch share 81 % | no (runs/attempts/slow-corner-gain-balance) |
+| Fewer Cin units, or the ladder alone with RF at 244 ohm | S11 at 0.6 GHz at ss_hot about 0.1 dB worse a unit fewer; no L1 and Cp held S11 under -8 dB at both ss_hot and ff_cold (-7.94 dB at best) | no (runs/attempts/match-ladder-low-l1) |
+
+`doc/budget.rst` has the chain stage by stage, the node table, the noise shares at tt and 125 C and the headroom at 1.08 V, and `doc/design_review.rst` has the review findings and what covers each. The crossings of the ranges (ff at 125 C and 1.08 V, ss MOS with bcs passives, ff MOS with wcs passives) are run by `make crossings` and kept in `runs/crossings/`. On the drawn core the 2 GHz gain of the whole circuit misses there at the two hot, low-supply crossings (7.80 dB at ff MOS and 8.05 dB at ss MOS with bcs passives), as does the branch share at ff MOS with wcs passives (82.9 %). At ss MOS with bcs passives and 125 C, s keeps 8.7 mV above the saturation of M2 and M2c, and at -40 C the follower lines keep 151 mV under VDD. These are listed in `signoff/pending`.
 
 ## Model
 
@@ -144,12 +164,12 @@ The `model` bench fits it at each corner from three runs of the transistors on t
 
 | Corner | a1 | Poles | rin | IIP3, transistors | S21 at 2 GHz, transistors and model |
 |---|---|---|---|---|---|
-| tt | 5.53 mS | 2.27, 21.3, 21.3 GHz | 65.9 ohm | -7.15 dBm | 10.10 and 10.09 dB |
-| ss_cold | 6.41 mS | 2.08, 12.9, 40.1 GHz | 67.6 ohm | -8.56 dBm | 11.20 and 11.17 dB |
-| ss_hot | 4.60 mS | 2.10, 19.9, 19.9 GHz | 83.0 ohm | -6.87 dBm | 8.61 and 8.63 dB |
-| ff_cold | 5.87 mS | 2.46, 16.9, 32.0 GHz | 55.2 ohm | -7.32 dBm | 10.45 and 10.43 dB |
+| tt | 5.19 mS | 2.29, 10.2, 202 GHz | 65.4 ohm | -7.15 dBm | 10.15 and 10.09 dB |
+| ss_cold | 6.05 mS | 2.14, 8.89 GHz and one far above the grid | 67.9 ohm | -8.69 dBm | 11.41 and 11.33 dB |
+| ss_hot | 4.47 mS | 2.08, 12.5, 53.4 GHz | 80.3 ohm | -6.96 dBm | 8.79 and 8.74 dB |
+| ff_cold | 5.34 mS | 2.51, 9.44 GHz and one far above the grid | 56.0 ohm | -7.38 dBm | 10.34 and 10.28 dB |
 
-The model's IIP3 sweep (`make iip3-sweep`, `runs/iip3-sweep/`) rises from -7.7 dBm at 0.6 GHz to -2.6 dBm at 6 GHz at tt. The transistors rise faster, so the model reads 0.4 to 0.8 dB high at 1 GHz and 1.6 to 2.0 dB low at 4 GHz (tt and ss_cold), because its whole nonlinearity sits at x. Its upper two poles lie above the fitted grid and are loosely set. The planted circuit fault of the model, Cp drawn on the core side of L1 (`tests/faults/pad_shunt_on_core_side.patch`), is caught by the S11 row, and moves the fitted pad capacitance onto the core side (`runs/model-fault/`).
+The model's IIP3 sweep (`make iip3-sweep`, `runs/iip3-sweep/`) rises from -7.5 dBm at 0.8 GHz to -4.5 dBm at 6 GHz at tt. The transistors rise faster, so the model reads 0.3 to 0.9 dB high at 1 GHz and 2.0 to 2.5 dB low at 4 GHz (tt and ss_cold), because its whole nonlinearity sits at x. Its upper two poles lie above the fitted grid and are loosely set. The planted circuit fault of the model, Cp drawn on the core side of L1 (`tests/faults/pad_shunt_on_core_side.patch`), is caught by the S11 row, and moves the fitted pad capacitance onto the core side (`runs/model-fault/`).
 
 ## Getting started
 
@@ -169,7 +189,7 @@ make setup check
 
 `make layout` draws the core into `build/layout/`, and `make sim BENCH=NAME CORNER=NAME` builds it and runs one bench at one corner on its extraction. The benches are `sparam`, `noise`, `iip3`, `psrr`, `func`, `bias`, `package`, `nfcheck`, `op`, `probe` and `model`, and the corners `tt`, `ss_cold`, `ss_hot` and `ff_cold`. `make record` rewrites `runs/` from a whole run, `make record-schematic` writes the main benches on the schematic core into `runs/schematic/`, and `make crossings` runs the shortest benches at the crossings of the ranges into `runs/crossings/`.
 
-The model and the datasheet have targets of their own. None of them runs in CI except `model`.
+The model, the datasheet and the layout's records have targets of their own. None of them runs in CI except `model`.
 
 | Target | What it does | Where it writes |
 |---|---|---|
@@ -179,18 +199,20 @@ The model and the datasheet have targets of their own. None of them runs in CI e
 | `make iip3-sweep` | the model fitted at every corner, its IIP3 from 0.6 to 6 GHz, and the transistors at 1, 2 and 4 GHz at tt and ss_cold (about 35 minutes) | `runs/iip3-sweep/` |
 | `make record-trim` | the main figures at each trim code and corner | `runs/trim/` |
 | `make datasheet` | the datasheet's plots, from the recorded runs | `doc/plots/` |
+| `make wiring` | the probe bench at tt and each signal net's extracted wiring, summed by `tools/netwiring.tcl` | `runs/wiring/` |
+| `make well-junction` | sparam at tt and ss_hot on the schematic core with and without the isolated p-wells' junctions | `runs/well-junction/` |
 
 ## Benches
 
 | Bench | Kind | Prints |
 |---|---|---|
-| `sparam` | deck, `sp` from 10 MHz to 20 GHz, 50 ohm ports | s21_min_db, s21_6g_min_db, s11_max_db, k_min, delta_max |
+| `sparam` | deck, `sp` in 50 MHz steps from 0.6 to 6 GHz for the band and 50 points a decade from 10 MHz to 20 GHz for stability, 50 ohm ports | s21_min_db, s21_6g_min_db, s21_2g_db, s21_5g_db, s11_max_db, k_min, delta_max |
 | `noise` | deck, `.noise` from 1 to 5 GHz | nf_max_db, with the 290 K source noise added in closed form |
 | `iip3` | deck through `benches/fingers.tcl`, two tones, 5 ps step, exact 10 ns window, then `tools/iip3.tcl` | iip3_dbm (worse side), least current of Mf, M3, MB and M2c over the window (mf_min_pct, m3_min_pct, mb_min_pct, m2c_min_pct) |
 | `psrr` | deck, two `ac` runs from rfin and from vdd | rejection_min_db |
 | `func` | deck through `benches/fingers.tcl`, whole IP from a 1 us ramp, idle window, 2 GHz tone, then a kicked run from the operating point | gain_db, power_mw, quiet_mv, iref_ua, settle_us, gate lines, branch currents against tt, gm/gds of M2 and M2c, headroom of s |
 | `bias` | deck, all four codes after a 1 us ramp, code 10 after a 100 us ramp | iref per code, step_min_pct, step_max_pct, startup_pct, iref_slow_ua |
-| `package` | deck, the IP in a QFN package, `sp` from 10 MHz to 20 GHz, then the kicked run | k_min, delta_max, quiet_kick_mv, with s21_min_db and s11_max_db for information |
+| `package` | deck, the IP in a QFN package, `sp` on the same two sweeps as `sparam`, then the kicked run | k_min, delta_max, quiet_kick_mv, s21_2g_db, s11_max_db, with s21_min_db for information |
 | `nfcheck` | Tcl command, .noise at 2 GHz beside the closed form | nf_error_db, each device group's share, alpha_closed |
 | `model` | Tcl command, S-parameters, .noise at 50 and 200 ohm and the two-tone run of the transistors, the model's fit, then the same runs on the fitted model | s21_error_db at 2 GHz, the fit's worst S21, S11 and NF errors over the band, iip3_error_db, each fitted parameter |
 | `op` | deck through `benches/fingers.tcl`, operating point and node impedances | the tables of `doc/budget.rst` |
@@ -206,7 +228,7 @@ Three more command benches serve the recorded sweeps and stay out of CI, in conf
 
 `benches/fingers.tcl` runs a deck whose probes name core devices as in the schematic (`@n.xtop.xcore.xm2.nsg13_lv_nmos[ids]`). The extraction gives every finger as a device of its own, so it sums each probe over the fingers of its device group (`tools/coregroups.tcl`, which finds the groups by their nets) and takes voltages and Vdsat from one finger. `signoff/lna_core.toml` has one bench of its own, `core_gain` (S21 at 2 GHz of the drawn core with the schematic bias and match).
 
-Measurement code is Tcl in `tools/`, tested with tcltest in `tests/` (`make test`). The model's fit is `tools/modelfit.tcl`, the model's IIP3 sweep `tools/iip3sweep.tcl` and the datasheet's plots `tools/plots.tcl`.
+Measurement code is Tcl in `tools/`, tested with tcltest in `tests/` (`make test`). The wiring sum is `tools/netwiring.tcl`, the model's fit `tools/modelfit.tcl`, the model's IIP3 sweep `tools/iip3sweep.tcl` and the datasheet's plots `tools/plots.tcl`.
 
 ## Layout of the repository
 
@@ -214,12 +236,12 @@ Measurement code is Tcl in `tools/`, tested with tcltest in `tests/` (`make test
 |---|---|
 | `spice/` | one subcircuit a file |
 | `model/` | `lna.va`, the Verilog-A model of the IP |
-| `layout/` | `lna_core.tcl`, the Magic script of the drawn core |
+| `layout/` | `lna_core.tcl`, the Magic script of the drawn core, and `m2_cascode_trial.tcl`, the trial extraction of the M2/M2c pairings |
 | `benches/` | ngspice decks and the Tcl command bench |
 | `signoff/` | `lna.toml`, the locked `lna.limits.toml`, `lna_core.toml` (the drawn core alone), `pending` |
 | `tools/` | Tcl measurement code, set-up and check scripts, and the two KLayout Python scripts of the layout build (`extblock.py`, which adds the EXTBlock layer that Magic leaves off rppd bodies, and `layout_png.py`) |
 | `tests/` | tcltest suites and their cases |
 | `doc/` | the datasheet and its plots, budget, design review, design-failure notes |
-| `runs/` | recorded runs, written by `make record`, `make record-schematic`, `make crossings`, `make record-curves`, `make record-trim` and `make iip3-sweep`, and recorded design attempts |
+| `runs/` | recorded runs, written by `make record`, `make record-schematic`, `make crossings`, `make record-curves`, `make record-trim`, `make iip3-sweep`, `make wiring` and `make well-junction`, and recorded design attempts |
 
 Not built yet: the IIP3 bias search. It is listed in `signoff/pending`.

@@ -5,10 +5,12 @@ The files below are written by `make record`, `make crossings`, `make record-cur
 | Folder | Generator | Contents |
 |---|---|---|
 | `signoff/` | `signoff run signoff/lna.toml` (its `spec/table.md` and `spec/values.csv`) | every row at every corner and mismatch sample, on lna_core as Magic extracts it from the drawing, with lna_bias and lna_match schematic |
+| `signoff-before-redraw/` | `signoff run signoff/lna.toml` on the sources before the summing stage was redrawn, with the sparam and package benches already on the sweep that holds both band edges but before their band figures started below 0.6 GHz, so its S11 leaves out the 0.6 GHz point (its `spec/table.md` and `spec/values.csv`) | the reference for the redraw, the rebalance and the new match |
+| `wiring/` | `make wiring`: the probe bench at tt and `tools/netwiring.tcl` on its extracted core (its README) | each signal net's wiring capacitance and its largest part |
 | `op/` | the `op` bench, `signoff sim signoff/lna.toml op --corner CORNER` | DC levels, device operating points and the R, C and pole of nodes x, y, d, s and o at 2 GHz |
 | `probe/` | the `probe` bench, `signoff sim signoff/lna.toml probe --corner CORNER` | stage gains at 0.6, 2 and 5 GHz, alpha, gm2, gm3e, GBW_S and the R, C and pole of y and s at 5 GHz |
 | `schematic/` | `make record-schematic`: sparam, noise, iip3, psrr and func with `signoff sim ... --schematic --samples 0` | the main figures on the schematic core at every corner, beside runs/signoff |
-| `well-junction/` | `signoff sim` of sparam and noise by hand, with and without the isolbox devices (its README) | what the isolated p-well junctions were worth on the schematic |
+| `well-junction/` | `make well-junction`: sparam at tt and ss_hot with `--schematic`, on the schematic as it is and on a copy with the kit's isolbox devices put back (its README) | what the isolated p-well junctions are worth on the schematic |
 | `nfcheck/` | the `nfcheck` bench at tt and ss_hot | NF at 2 GHz from .noise and from the closed form, with each device group's share of F - 1 |
 | `crossings/` | `make crossings` on `crossings/crossings.toml`, which adds the crossing corners to `signoff/lna.toml` | sparam, bias, iip3 and func at ff_hot_low, ss_bcs_hot, ss_bcs_cold and ff_wcs_cold, with every row met or missed there |
 | `model/` | `make record`, from the `model` bench of the same whole run | each corner's fitted model card (`CORNER.mod`) and the transistor and model curves it was fitted and checked on |

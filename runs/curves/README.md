@@ -6,11 +6,11 @@ Each file holds S21, S11 and S22 in dB from ngspice's `sp` with 50 ohm ports, an
 
 | Corner | S21 at 2 GHz | Least S21, 0.6 to 5 GHz | Greatest S11, 0.6 to 5 GHz | Greatest S22, 0.6 to 5 GHz | NF at 2 GHz | Greatest NF, 1 to 5 GHz |
 |---|---|---|---|---|---|---|
-| tt | 10.10 dB | 2.26 dB (5 GHz) | -8.38 dB (5 GHz) | -3.22 dB | 3.89 dB | 5.79 dB (5 GHz) |
-| ss_cold | 11.20 dB | 3.17 dB (5 GHz) | -8.92 dB (5 GHz) | -3.42 dB | 3.11 dB | 4.68 dB (5 GHz) |
-| ss_hot | 8.61 dB | 0.61 dB (5 GHz) | -8.08 dB (0.6 GHz) | -3.81 dB | 4.96 dB | 7.28 dB (5 GHz) |
-| ff_cold | 10.45 dB | 2.76 dB (5 GHz) | -7.47 dB (5 GHz) | -2.82 dB | 3.27 dB | 4.95 dB (5 GHz) |
+| tt | 10.15 dB | 2.96 dB (5 GHz) | -9.18 dB (5 GHz) | -3.22 dB | 3.83 dB | 5.38 dB (5 GHz) |
+| ss_cold | 11.41 dB | 4.07 dB (5 GHz) | -9.87 dB (2.75 GHz) | -3.41 dB | 3.03 dB | 4.26 dB (5 GHz) |
+| ss_hot | 8.79 dB | 1.45 dB (5 GHz) | -8.34 dB (2.45 GHz) | -3.78 dB | 4.87 dB | 6.79 dB (5 GHz) |
+| ff_cold | 10.34 dB | 3.31 dB (5 GHz) | -8.27 dB (5 GHz) | -2.85 dB | 3.23 dB | 4.60 dB (5 GHz) |
 
-Gain peaks near 0.6 GHz (12.4 dB at tt) and falls toward 5 GHz, where the poles of nodes y and s of the drawn core sit. NF rises with frequency as the gain falls.
+Gain peaks near 0.7 GHz (12.1 dB at tt) and falls toward 5 GHz, where the poles of nodes y and s of the drawn core sit. NF rises with frequency as the gain falls.
 
-Note that these curves put a point on 5 GHz, which the `sparam` bench's logarithmic grid does not. Its least S21 at tt reads 2.93 dB against 2.26 dB here, and at ff_cold S11 rises from -8.45 dB at 4.75 GHz to -7.47 dB at 5 GHz, above the specification's -8 dB, where `runs/signoff` records -8.30 dB and the row as met.
+These curves and the `sparam` bench of `runs/signoff` both hold 5 GHz as a point, and agree there.

@@ -6,22 +6,22 @@ The transistors are run at 1, 2 and 4 GHz by the `iip3_points` bench of `benches
 
 | Corner | Model, least | Model, greatest | Model at 2 GHz |
 |---|---|---|---|
-| tt | -7.70 dBm (0.6 GHz) | -2.61 dBm (6.0 GHz) | -7.23 dBm |
-| ss_cold | -9.11 dBm (0.6 GHz) | -4.30 dBm (6.0 GHz) | -8.67 dBm |
-| ss_hot | -7.56 dBm (0.6 GHz) | -2.25 dBm (6.0 GHz) | -6.96 dBm |
-| ff_cold | -7.78 dBm (0.8 GHz) | -2.76 dBm (6.0 GHz) | -7.40 dBm |
+| tt | -7.47 dBm (0.8 GHz) | -4.54 dBm (6.0 GHz) | -7.23 dBm |
+| ss_cold | -9.02 dBm (0.6 GHz) | -6.47 dBm (6.0 GHz) | -8.79 dBm |
+| ss_hot | -7.42 dBm (0.6 GHz) | -4.14 dBm (6.0 GHz) | -7.03 dBm |
+| ff_cold | -7.62 dBm (0.8 GHz) | -4.78 dBm (6.0 GHz) | -7.45 dBm |
 
 | Corner | Frequency | Transistors | Model | Model less transistors |
 |---|---|---|---|---|
-| tt | 1 GHz | -8.02 dBm | -7.65 dBm | +0.38 dB |
-| tt | 2 GHz | -6.85 dBm | -7.23 dBm | -0.39 dB |
-| tt | 4 GHz | -4.38 dBm | -6.01 dBm | -1.64 dB |
-| ss_cold | 1 GHz | -9.88 dBm | -9.05 dBm | +0.83 dB |
-| ss_cold | 2 GHz | -8.43 dBm | -8.67 dBm | -0.24 dB |
-| ss_cold | 4 GHz | -5.69 dBm | -7.70 dBm | -2.02 dB |
+| tt | 1 GHz | -7.76 dBm | -7.45 dBm | +0.31 dB |
+| tt | 2 GHz | -6.83 dBm | -7.23 dBm | -0.39 dB |
+| tt | 4 GHz | -4.60 dBm | -6.64 dBm | -2.04 dB |
+| ss_cold | 1 GHz | -9.86 dBm | -9.00 dBm | +0.86 dB |
+| ss_cold | 2 GHz | -8.60 dBm | -8.79 dBm | -0.19 dB |
+| ss_cold | 4 GHz | -5.95 dBm | -8.42 dBm | -2.47 dB |
 
-IIP3 rises with frequency in both, because less of the source voltage reaches the input device as the input ladder rolls off. The transistors rise faster (3.6 dB from 1 to 4 GHz at tt against 1.6 dB for the model). The model puts all of its nonlinearity at node x, and we read the difference as distortion of the later stages that falls as their own poles cut the swing, which these runs do not separate. So the model reads up to 0.8 dB high at 1 GHz and 1.6 to 2.0 dB low at 4 GHz. Its sweep is good near 2 GHz, where it was fitted, and pessimistic above.
+IIP3 rises with frequency in both, because less of the source voltage reaches the input device as the input ladder rolls off. The transistors rise faster (3.2 dB from 1 to 4 GHz at tt against 0.8 dB for the model). The model puts all of its nonlinearity at node x, and we read the difference as distortion of the later stages that falls as their own poles cut the swing, which these runs do not separate. So the model reads up to 0.9 dB high at 1 GHz and 2.0 to 2.5 dB low at 4 GHz. Its sweep is good near 2 GHz, where it was fitted, and pessimistic above.
 
-Note that the transistors' IIP3 at 2 GHz depends on the tone spacing. With tones 10 MHz apart it is -6.85 dBm at tt against -7.15 dBm with the 2.0 and 2.1 GHz tones of the `iip3` row, and the model, which has no memory at the difference frequency, follows the latter.
+Note that the transistors' IIP3 at 2 GHz depends on the tone spacing. With tones 10 MHz apart it is -6.83 dBm at tt against -7.15 dBm with the 2.0 and 2.1 GHz tones of the `iip3` row, and the model, which has no memory at the difference frequency, follows the latter.
 
-The whole target took 34 minutes on one core: about 1.5 minutes a corner for the model bench, 40 s for each sweep of 28 points and 11 minutes for each transistor bench.
+The whole target took 30 minutes, sharing the machine with other runs: about 1.5 minutes a corner for the model bench, under a minute for each sweep of 28 points and about 10 minutes for each transistor bench.
