@@ -2,54 +2,30 @@
 # iip3_points: two-tone IIP3 of lna_top at 1, 2 and 4 GHz, tones 10 MHz apart
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tools spiceout.tcl]
-source [file join $root tools twotone.tcl]
+source [file join $root tools iip3sweep.tcl]
 
+# The tones, source, load, settling and window are those of the model's
+# sweep in tools/iip3sweep.tcl, so that the two can be set side by side.
 namespace eval points {
     variable frequencies {1e9 2e9 4e9}
-    variable spacing 10e6
-    variable toneDbm -30.0
-    variable sourceOhm 50.0
-    variable loadOhm 50.0
-    variable settle 20e-9
-    variable window 100e-9
-    variable step 5e-12
 }
 
 proc points::label {frequency} {
     return [format %gg [expr {$frequency / 1e9}]]
 }
 
-# Peak EMF of a tone whose available power from the source is toneDbm
-proc points::tone_volts {} {
-    variable toneDbm
-    variable sourceOhm
-    return [expr {sqrt(8.0 * $sourceOhm * 1e-3 * 10.0 ** ($toneDbm / 10.0))}]
-}
-
 proc points::deck {path circuit frequency wave} {
-    variable spacing
-    variable sourceOhm
-    variable loadOhm
-    variable settle
-    variable window
-    variable step
-    set volts [format %.6g [tone_volts]]
-    set stop [expr {$settle + $window}]
     set channel [open $path w]
-    puts $channel "* lna_top, two tones at [label $frequency]Hz and 10 MHz above, [format %g $points::toneDbm] dBm each"
+    puts $channel "* lna_top, two tones at [label $frequency]Hz and 10 MHz above, [format %g $iip3sweep::toneDbm] dBm each"
     puts $channel $circuit
     puts $channel ""
-    puts $channel "vtone1 src1 0 dc 0 sin(0 $volts [format %.10g $frequency])"
-    puts $channel "vtone2 src src1 dc 0 sin(0 $volts [format %.10g [expr {$frequency + $spacing}]])"
-    puts $channel "rsource src rfin [format %g $sourceOhm]"
-    puts $channel "rload rfout 0 [format %g $loadOhm]"
+    puts $channel [join [iip3sweep::tone_lines $frequency] \n]
     puts $channel ""
     puts $channel ".control"
     puts $channel "set num_threads=1"
     puts $channel "save v(rfout)"
     puts $channel "* settling, then a window of whole periods of the tone spacing"
-    puts $channel [format "tran %g %g %g %g" $step $stop $settle $step]
+    puts $channel [iip3sweep::tran_line]
     puts $channel "linearize v(rfout)"
     puts $channel "wrdata $wave v(rfout)"
     puts $channel ".endc"
@@ -60,28 +36,10 @@ proc points::deck {path circuit frequency wave} {
 proc points::main {} {
     global root
     variable frequencies
-    variable spacing
-    variable toneDbm
-    variable window
-    variable loadOhm
+    namespace upvar ::iip3sweep spacing spacing toneDbm toneDbm window window loadOhm loadOhm
 
-    set runDir [spiceout::environment SIGNOFF_DIR]
-    set header [spiceout::environment SIGNOFF_HEADER]
-    set netlist [spiceout::environment SIGNOFF_NETLIST]
-    set top [file join $root spice lna_top.spice]
-    foreach path [list $header $netlist $top] {
-        spiceout::read_text $path
-    }
-    set circuit [join [list \
-        ".include $header" \
-        ".include $netlist" \
-        ".include $top" \
-        "" \
-        "xtop rfin rfout trim1 trim0 vdd 0 0 lna_top" \
-        "vsup vdd 0 {vdd}" \
-        "* trim code 10" \
-        "rtrim1 trim1 vdd 1k" \
-        "rtrim0 trim0 0 1k"] \n]
+    lassign [spiceout::lna_top_inputs $root] runDir header netlist top
+    set circuit [join [spiceout::lna_top_lines $header $netlist $top] \n]
 
     # One run a frequency, one after another. A failed run does not stop
     # the others, so that every point that can be had is printed.

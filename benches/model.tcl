@@ -24,9 +24,7 @@ proc run_deck {runDir name lines} {
 
 # Decks of the transistors
 proc transistor_circuit {header netlist top} {
-    return [list ".include $header" ".include $netlist" ".include $top" "" \
-        "xtop rfin rfout trim1 trim0 vdd 0 0 lna_top" "vsup vdd 0 {vdd}" "" \
-        "* trim code 10" "rtrim1 trim1 vdd 1k" "rtrim0 trim0 0 1k" ""]
+    return [spiceout::lna_top_lines $header $netlist $top]
 }
 
 # Decks of the fitted model
@@ -110,15 +108,9 @@ proc column {rows index} {
 proc main {} {
     global root grid toneLow toneHigh tonePin toneWindow loadOhm checkPoint noiseBand
 
-    set runDir [spiceout::environment SIGNOFF_DIR]
-    set header [spiceout::environment SIGNOFF_HEADER]
-    set netlist [spiceout::environment SIGNOFF_NETLIST]
+    lassign [spiceout::lna_top_inputs $root] runDir header netlist top
     set corner [spiceout::environment SIGNOFF_CORNER]
-    set top [file join $root spice lna_top.spice]
     set osdi [file normalize [file join $root build model lna.osdi]]
-    foreach path [list $header $netlist $top] {
-        spiceout::read_text $path
-    }
     if {![file exists $osdi]} {
         error "no compiled model at $osdi (make model)"
     }

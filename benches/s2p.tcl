@@ -439,16 +439,7 @@ proc s2p::main {} {
     spiceout::read_text $top
     set cells [cell_sources [spiceout::read_text $netlist] {lna_core lna_bias lna_match}]
 
-    set circuit [join [list \
-        ".include $header" \
-        ".include $netlist" \
-        ".include $top" \
-        "" \
-        "xtop rfin rfout trim1 trim0 vdd 0 0 lna_top" \
-        "vsup vdd 0 {vdd}" \
-        "* trim code 10" \
-        "rtrim1 trim1 vdd 1k" \
-        "rtrim0 trim0 0 1k"] \n]
+    set circuit [join [spiceout::lna_top_lines $header $netlist $top] \n]
 
     set vectors [sp_deck [file join $runDir s2p_sp.sp] "lna_top at $corner" $circuit]
     noise_deck [file join $runDir s2p_noise.sp] "lna_top at $corner" $circuit

@@ -15,30 +15,12 @@ namespace eval trimcodes {
 
 # Pins held through 1k to vdd or to ground, trim1 first
 proc trimcodes::pin_lines {code} {
-    if {![regexp {^[01][01]$} $code]} {
-        error "not a trim code: \"$code\""
-    }
-    set lines {}
-    foreach pin {trim1 trim0} bit [split $code ""] {
-        set level [expr {$bit eq "1" ? "vdd" : "0"}]
-        lappend lines "r$pin $pin $level 1k"
-    }
-    return [join $lines \n]
+    return [join [spiceout::trim_pins $code] \n]
 }
 
 proc trimcodes::deck_head {title code header netlist top} {
-    return [join [list \
-        "* trimcodes: $title, code $code" \
-        ".include $header" \
-        ".include $netlist" \
-        ".include $top" \
-        "" \
-        "xtop rfin rfout trim1 trim0 vdd 0 0 lna_top" \
-        "vsup vdd 0 {vdd}" \
-        "" \
-        "* trim code $code" \
-        [pin_lines $code] \
-        ""] \n]
+    return [join [list "* trimcodes: $title, code $code" \
+        {*}[spiceout::lna_top_lines $header $netlist $top $code]] \n]
 }
 
 # Operating point and S-parameters
@@ -198,13 +180,7 @@ proc trimcodes::table {figures} {
 proc trimcodes::main {} {
     global root
     variable codes
-    set runDir [spiceout::environment SIGNOFF_DIR]
-    set header [spiceout::environment SIGNOFF_HEADER]
-    set netlist [spiceout::environment SIGNOFF_NETLIST]
-    set top [file join $root spice lna_top.spice]
-    foreach path [list $header $netlist $top] {
-        spiceout::read_text $path
-    }
+    lassign [spiceout::lna_top_inputs $root] runDir header netlist top
 
     set figures [dict create]
     set failures {}

@@ -95,7 +95,7 @@ XRS3 t3 vss vss rppd w=10u l=2.117u b=0
 XRD3 t3 t3c vss rppd w=4u l=2.196u b=0
 * Cd3 5.4 pF, 5.9 ohm at 5 GHz against Rd3
 * Seven units gave no more S21 or NF on the schematic, and each unit's bottom
-* plate adds about 6 fF to d in the drawing.
+* plate adds about 14 fF to d in the drawing, fringe and bridge included.
 XCD31 t3c d cap_cmim w=30u l=30u
 XCD32 t3c d cap_cmim w=30u l=30u
 XCD33 t3c d cap_cmim w=30u l=30u

@@ -5,6 +5,7 @@
 * gate inductor, Q = 10 at 5 GHz
 * The kit has no inductor model, so L1 is a lumped L with its series loss
 * (R = 2*pi*5e9*L1/10). It sits outside the drawn core.
+* 1.80 nH, tuned with Cp and RF so that S11 holds at both band edges
 L1 rfin l1mid 1.80n
 R1 l1mid in 5.65
 

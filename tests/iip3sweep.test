@@ -238,4 +238,12 @@ test iip3sweep-3.7 {an unknown mode is refused} -body {
     iip3sweep::main {plot -card x}
 } -returnCodes error -match glob -result {usage:*}
 
+test iip3sweep-7.1 {tone lines: 20 mV peak for -30 dBm from 50 ohm, the second tone 10 MHz up} -body {
+    iip3sweep::tone_lines 2e9
+} -result {{vtone1 src1 0 dc 0 sin(0 0.02 2000000000)} {vtone2 src src1 dc 0 sin(0 0.02 2010000000)} {rsource src rfin 50} {rload rfout 0 50}}
+
+test iip3sweep-7.2 {the transient settles 20 ns and covers the 100 ns window in 5 ps steps} -body {
+    iip3sweep::tran_line
+} -result {tran 5e-12 1.2e-07 2e-08 5e-12}
+
 cleanupTests

@@ -30,13 +30,13 @@ test netwiring-1.2 {largest part first} -body {
 } -result {c: 70.0 fF, 60.0 fF to b}
 
 test netwiring-1.3 {both ends of a line and repeated pairs add up} -body {
-    set nets [netwiring::wiring [netwiring::read_text $known] known]
+    set nets [netwiring::wiring [spiceout::read_text $known] known]
     list [format %.3g [dict get $nets a vss]] [format %.3g [dict get $nets vss a]] \
         [format %.3g [dict get $nets vss c]]
 } -result {4e-14 4e-14 1e-14}
 
 test netwiring-1.4 {devices, kit capacitors and plain C lines are not wiring} -body {
-    set nets [netwiring::wiring [netwiring::read_text $known] known]
+    set nets [netwiring::wiring [spiceout::read_text $known] known]
     list [dict keys [dict get $nets a]] [dict exists $nets a c]
 } -result {{vss b} 0}
 

@@ -107,5 +107,66 @@ test spiceout-2.8 {missing and empty files} -body {
         [string match {*empty file*} $two]
 } -result {1 1 1 1}
 
+# Deck lines of lna_top shared by the command benches
+
+test spiceout-9.1 {trim pins, trim1 first, high to vdd} -body {
+    list [spiceout::trim_pins 10] [spiceout::trim_pins 01]
+} -result {{{rtrim1 trim1 vdd 1k} {rtrim0 trim0 0 1k}} {{rtrim1 trim1 0 1k} {rtrim0 trim0 vdd 1k}}}
+
+test spiceout-9.2 {a code that is not two bits fails} -body {
+    spiceout::trim_pins 2
+} -returnCodes error -match glob -result {not a trim code*}
+
+test spiceout-9.3 {lna_top lines: includes in order, the top, the supply and the code's pins} -body {
+    set lines [spiceout::lna_top_lines H.spice N.spice T.spice 01]
+    list [lrange $lines 0 2] [lindex $lines 4] [lindex $lines 5] [lrange $lines end-2 end-1]
+} -result {{{.include H.spice} {.include N.spice} {.include T.spice}} {xtop rfin rfout trim1 trim0 vdd 0 0 lna_top} {vsup vdd 0 {vdd}} {{rtrim1 trim1 0 1k} {rtrim0 trim0 vdd 1k}}}
+
+test spiceout-9.4 {lna_top lines default to the mid code} -body {
+    lrange [spiceout::lna_top_lines H N T] end-3 end-1
+} -result {{* trim code 10} {rtrim1 trim1 vdd 1k} {rtrim0 trim0 0 1k}}
+
+proc with_signoff_env {dir header netlist script} {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} { unset -nocomplain ::env($name) }
+    foreach {name value} [list SIGNOFF_DIR $dir SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist] {
+        if {$value ne ""} { set ::env($name) $value }
+    }
+    set code [catch {uplevel 1 $script} result]
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} { unset -nocomplain ::env($name) }
+    array set ::env $saved
+    return -code $code $result
+}
+
+set inputRoot [makeDirectory input_root $scratch]
+file mkdir [file join $inputRoot spice]
+makeFile "* top\n" lna_top.spice [file join $inputRoot spice]
+set headerFile [makeFile "* header\n" header.spice $scratch]
+set netlistFile [makeFile "* netlist\n" netlist.spice $scratch]
+
+test spiceout-9.5 {inputs come back in order: folder, header, netlist, top} -body {
+    with_signoff_env $scratch $headerFile $netlistFile {
+        spiceout::lna_top_inputs $inputRoot
+    }
+} -result [list $scratch $headerFile $netlistFile [file join $inputRoot spice lna_top.spice]]
+
+test spiceout-9.6 {an unset header fails} -body {
+    with_signoff_env $scratch "" $netlistFile {
+        spiceout::lna_top_inputs $inputRoot
+    }
+} -returnCodes error -result {SIGNOFF_HEADER is not set}
+
+test spiceout-9.7 {a netlist that is not there fails} -body {
+    with_signoff_env $scratch $headerFile [file join $scratch none.spice] {
+        spiceout::lna_top_inputs $inputRoot
+    }
+} -returnCodes error -match glob -result {*no such file*none.spice}
+
+test spiceout-9.8 {a project without spice/lna_top.spice fails} -body {
+    with_signoff_env $scratch $headerFile $netlistFile {
+        spiceout::lna_top_inputs $scratch
+    }
+} -returnCodes error -match glob -result {*no such file*lna_top.spice}
+
 cleanupTests
 file delete -force [temporaryDirectory]

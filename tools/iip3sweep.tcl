@@ -2,6 +2,7 @@
 # IIP3 of the fitted Verilog-A model over frequency, and the transistor points beside it
 
 source [file join [file dirname [file normalize [info script]]] twotone.tcl]
+source [file join [file dirname [file normalize [info script]]] spiceout.tcl]
 
 namespace eval iip3sweep {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -52,9 +53,7 @@ proc iip3sweep::read_card {path} {
     if {![file isfile $path]} {
         error "no fitted card at $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [spiceout::read_text $path]
 
     set statements {}
     foreach line [split $text \n] {
@@ -113,26 +112,38 @@ proc iip3sweep::tone_volts {} {
     return [expr {sqrt(8.0 * $sourceOhm * 1e-3 * 10.0 ** ($toneDbm / 10.0))}]
 }
 
-proc iip3sweep::deck {path card osdi frequency wave} {
+# The two tones behind the source resistance, the load, and the transient
+# that settles and then covers the window. The transistor points of
+# benches/iip3_points.tcl use the same lines.
+proc iip3sweep::tone_lines {frequency} {
     variable spacing
     variable sourceOhm
     variable loadOhm
+    set volts [format %.6g [tone_volts]]
+    return [list \
+        "vtone1 src1 0 dc 0 sin(0 $volts [format %.10g $frequency])" \
+        "vtone2 src src1 dc 0 sin(0 $volts [format %.10g [expr {$frequency + $spacing}]])" \
+        "rsource src rfin [format %g $sourceOhm]" \
+        "rload rfout 0 [format %g $loadOhm]"]
+}
+
+proc iip3sweep::tran_line {} {
     variable settle
     variable window
     variable step
-    set volts [format %.6g [tone_volts]]
+    return [format "tran %g %g %g %g" $step [expr {$settle + $window}] $settle $step]
+}
+
+proc iip3sweep::deck {path card osdi frequency wave} {
     set channel [open $path w]
     puts $channel "* lna_model, two tones at [format %g $frequency] Hz and 10 MHz above"
     puts $channel ".include $card"
     puts $channel "n1 rfin rfout 0 lna_fit"
-    puts $channel "vtone1 src1 0 dc 0 sin(0 $volts [format %.10g $frequency])"
-    puts $channel "vtone2 src src1 dc 0 sin(0 $volts [format %.10g [expr {$frequency + $spacing}]])"
-    puts $channel "rsource src rfin [format %g $sourceOhm]"
-    puts $channel "rload rfout 0 [format %g $loadOhm]"
+    puts $channel [join [tone_lines $frequency] \n]
     puts $channel ".control"
     puts $channel "pre_osdi $osdi"
     puts $channel "set num_threads=1"
-    puts $channel [format "tran %g %g %g %g" $step [expr {$settle + $window}] $settle $step]
+    puts $channel [tran_line]
     puts $channel "linearize v(rfout)"
     puts $channel "wrdata $wave v(rfout)"
     puts $channel ".endc"
@@ -233,12 +244,7 @@ proc iip3sweep::sweep {arguments} {
 
 # Rows of a frequency_hz iip3_dbm file, with "failed" kept as it is
 proc iip3sweep::read_sweep {path} {
-    if {![file isfile $path]} {
-        error "no such file: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [spiceout::read_text $path]
     set rows [dict create]
     set header 0
     set lineNumber 0
@@ -334,9 +340,7 @@ proc iip3sweep::point_failure {path name readError} {
         return $readError
     }
     regexp {^iip3_(.+)_dbm$} $name -> label
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [spiceout::read_text $path]
     if {[regexp -line "^(?:iip3_points: )?${label}Hz: (.*)\$" $text -> reason]} {
         return $reason
     }

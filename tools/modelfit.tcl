@@ -273,25 +273,13 @@ proc modelfit::with_values {params names values} {
     return $params
 }
 
-# Input network against S11 (complex difference)
-proc modelfit::input_cost {params target weights args} {
-    variable inputNames
-    set trial [with_values $params $inputNames [lmap value $args {expr {exp($value)}}]]
+# One port network against its measured reflection (complex difference):
+# the input ladder against S11, the output follower against S22
+proc modelfit::port_cost {params names network key target weights args} {
+    set trial [with_values $params $names [lmap value $args {expr {exp($value)}}]]
     set total 0.0
-    foreach f [dict get $target freq] s11 [dict get $target s11] weight $weights {
-        lassign [csub [lindex [ladder $trial $f] 0] $s11] re im
-        set total [expr {$total + $weight * ($re * $re + $im * $im)}]
-    }
-    return $total
-}
-
-# Output network against S22
-proc modelfit::output_cost {params target weights args} {
-    variable outputNames
-    set trial [with_values $params $outputNames [lmap value $args {expr {exp($value)}}]]
-    set total 0.0
-    foreach f [dict get $target freq] s22 [dict get $target s22] weight $weights {
-        lassign [csub [lindex [follower $trial $f] 0] $s22] re im
+    foreach f [dict get $target freq] measured [dict get $target $key] weight $weights {
+        lassign [csub [lindex [$network $trial $f] 0] $measured] re im
         set total [expr {$total + $weight * ($re * $re + $im * $im)}]
     }
     return $total
@@ -388,12 +376,12 @@ proc modelfit::fit_sparams {target {start {}}} {
     set weights [weights $freqs]
 
     # input network
-    set values [minimise [list modelfit::input_cost $params $target $weights] \
+    set values [minimise [list modelfit::port_cost $params $inputNames modelfit::ladder s11 $target $weights] \
         [lmap name $inputNames {dict get $params $name}]]
     set params [with_values $params $inputNames $values]
 
     # output network
-    set values [minimise [list modelfit::output_cost $params $target $weights] \
+    set values [minimise [list modelfit::port_cost $params $outputNames modelfit::follower s22 $target $weights] \
         [lmap name $outputNames {dict get $params $name}]]
     set params [with_values $params $outputNames $values]
 

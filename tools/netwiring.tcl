@@ -1,20 +1,9 @@
 # Wiring capacitance of each net in an extracted cells file
 
+source [file join [file dirname [file normalize [info script]]] spiceout.tcl]
+
 namespace eval netwiring {
     variable prefixes {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-}
-
-proc netwiring::read_text {path} {
-    if {![file exists $path]} {
-        error "no such file: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        error "empty file: $path"
-    }
-    return $text
 }
 
 # A capacitor value in farads
@@ -143,7 +132,7 @@ proc netwiring::line {nets net} {
 }
 
 proc netwiring::report {path netNames} {
-    set nets [wiring [read_text $path] $path]
+    set nets [wiring [spiceout::read_text $path] $path]
     set lines {}
     foreach net $netNames {
         if {[catch {line $nets $net} text]} {

@@ -3,6 +3,8 @@
 # runs runs/curves/CORNER.txt (extracted core) and runs/iip3-sweep/ (fitted model
 # and transistor points).
 
+source [file join [file dirname [file normalize [info script]]] spiceout.tcl]
+
 namespace eval plots {
     variable corners {tt ss_cold ss_hot ff_cold}
     variable transistorCorners {tt ss_cold}
@@ -20,12 +22,7 @@ namespace eval plots {
 # columns, and every row after it must hold exactly one finite number per
 # column. Columns are returned as a dict of lists, in file order.
 proc plots::read_table {path wanted} {
-    if {![file isfile $path]} {
-        error "plots: no such file: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [spiceout::read_text $path]
 
     set names {}
     set rows {}

@@ -23,6 +23,38 @@ proc spiceout::environment {name} {
     return $::env($name)
 }
 
+# The files that a command bench on lna_top reads: its run folder, signoff's
+# header and netlist, and spice/lna_top.spice under the project's root, in
+# that order. Each file must exist and hold text.
+proc spiceout::lna_top_inputs {root} {
+    set inputs [list [environment SIGNOFF_DIR] [environment SIGNOFF_HEADER] \
+        [environment SIGNOFF_NETLIST] [file join $root spice lna_top.spice]]
+    foreach path [lrange $inputs 1 end] {
+        read_text $path
+    }
+    return $inputs
+}
+
+# Trim pins held through 1k to vdd or to ground, trim1 first
+proc spiceout::trim_pins {code} {
+    if {![regexp {^[01][01]$} $code]} {
+        error "not a trim code: \"$code\""
+    }
+    set lines {}
+    foreach pin {trim1 trim0} bit [split $code ""] {
+        set level [expr {$bit eq "1" ? "vdd" : "0"}]
+        lappend lines "r$pin $pin $level 1k"
+    }
+    return $lines
+}
+
+# Deck lines of lna_top on the supply {vdd}, grounds at 0, at a trim code
+proc spiceout::lna_top_lines {header netlist top {code 10}} {
+    return [list ".include $header" ".include $netlist" ".include $top" "" \
+        "xtop rfin rfout trim1 trim0 vdd 0 0 lna_top" "vsup vdd 0 {vdd}" "" \
+        "* trim code $code" {*}[trim_pins $code] ""]
+}
+
 # One batch run of ngspice in a folder (deck and log relative to it). A
 # non-zero exit, or a failure that ngspice only writes to its log, is an error.
 proc spiceout::run_ngspice {directory deck log} {

@@ -34,3 +34,11 @@ at ss MOS with bcs passives and -40 C. Every leg follows 1/R of the kit's
 resistors, 10 percent high at the wcs passives of the slow corners and 10
 percent low at the bcs passives of the crossings, and the bcs crossings are
 what cap the currents. None of the three is adopted, and the row stays open.
+
+Revision 3 takes 30 percent of the vb_in leg and 34 percent of the others from
+Iref, with a fifth of the degeneration in rsil. The branches hold 86.0 percent
+at ss_cold and 88.5 percent at ss_hot (runs/signoff). A 50/50 mix gave 81.8
+percent at ss_cold (runs/attempts/bias-mix-half-iref), and an all-rppd
+reference with a 33 percent share put s 37 mV below saturation at ss MOS with
+bcs passives and 125 C (runs/attempts/reference-rppd-only). The row is now
+marked out of reach in signoff/lna.toml with the first three records.
