@@ -99,7 +99,7 @@ record-schematic:
 # Each block's shortest bench at the crossings of the specification's ranges
 # (runs/crossings/crossings.toml), with IIP3 and the whole circuit beside them.
 # The figures and the rows they meet or miss go to runs/crossings/. CI does not run it.
-CROSSINGS := ff_hot_low ss_bcs_hot ss_bcs_cold ff_wcs_cold
+CROSSINGS := ff_hot_low ss_bcs_hot ss_bcs_cold ff_wcs_cold ff_wcs_hot_low
 crossings:
 	for corner in $(CROSSINGS); do \
 	  for bench in sparam bias iip3 func; do \

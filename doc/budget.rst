@@ -13,9 +13,10 @@ record`` on the sources of the last commit before the core was drawn
 ``nfcheck`` at tt and ss_hot (runs/nfcheck) and the whole sign-off run
 (runs/signoff). Those folders now hold the runs of the drawn core, and the
 README's layout section sets the two side by side. The last section, "The
-redrawn core", is of revision 3 as it now stands: the drawing with the
+redrawn core", is of revision 4 as it now stands: the drawing with the
 summing stage as one stack, M3 at 4.4 mA, the bias legs at 30 and 34 percent
-Iref, and RF at 200 ohm.
+Iref, RF at 200 ohm on x, Cfb between RF and the follower, and Cin at 10
+units.
 
 Branches at tt
 --------------
@@ -226,8 +227,8 @@ revision 2 estimated:
 ====== ============= ========= =========================== ==========
 Net    First drawing Now       Largest part now            Schematic
 ====== ============= ========= =========================== ==========
-in     192 fF        192 fF    127 fF to vss (Cin plates)  none
-x      183 fF        189 fF    91 fF to vss                20 fF
+in     192 fF        127 fF    86 fF to vss (Cin plates)   none
+x      183 fF        138 fF    87 fF to vss                20 fF
 y      58 fF         45 fF     33 fF to vss                15 fF
 d      279 fF        134 fF    87 fF to vss (Cd3 plates)   10 fF
 s      75 fF         54 fF     19 fF to d                  10 fF
@@ -238,14 +239,15 @@ o      221 fF        221 fF    60 fF to vdd                20 fF
 d lost most, from the stack and from Cd3 going from seven units to four. The
 floorplan's budget (about 30 fF on s and y, 60 fF on d, 100 fF on x and in)
 is met on y only. What is left on s is M2c's own strips and Cb's plate edges,
-and on in and x the plates of Cin and Cfb.
+and on in the plates of Cin. Cfb's plates sit on f, which Mf drives, rather
+than on a node that Cfb ties to x.
 
 The chain at 2 GHz on the drawn core, from the ``probe`` bench:
 
 =============== ======== ========
 Stage           tt       ss_hot
 =============== ======== ========
-vX/vin (dB)     0.3      1.0
+vX/vin (dB)     0.4      1.1
 vY/vX (dB)      12.0     10.3
 vS/vX (dB)      15.4     13.8
 vO/vS (dB)      -5.4     -5.9
@@ -256,8 +258,8 @@ s pole          2.9 GHz  2.7 GHz
 =============== ======== ========
 
 The rebalanced auxiliary path (M3 at 4.4 mA, Rd3 160 ohm) brings gm2/gm3e
-from 28 to 18 to 20. With the redraw and the new match it takes NF at tt from
-5.79 to 5.38 dB. M3's larger input costs y about 60 fF, so y's pole fell from
+from 28 to 18 to 20. With the redraw and the input of revision 4, NF at tt is
+5.27 dB, against 5.79 dB on the first drawing. M3's larger input costs y about 60 fF, so y's pole fell from
 4.9 to 4.1 GHz at tt.
 
 From tt to ss_hot the 2 GHz gain loses 1.4 dB, almost all in gm1, gm2 and
@@ -268,5 +270,5 @@ lines have 1 to 2 mV to spare at ss_bcs_cold, and IIP3 at ss_cold falls about
 1.2 dB for every dB of cold gain. The recorded attempts (runs/attempts) lift
 the schematic core's gain at ss_hot by about 1 dB only by breaking one of
 those, or the packaged S11 (slow-corner-gain-balance). The 2 GHz gain at
-ss_hot is 8.73 dB (function_corners, runs/signoff), against 8.55 dB before
+ss_hot is 8.89 dB (function_corners, runs/signoff), against 8.55 dB before
 the redraw.

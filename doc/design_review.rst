@@ -6,7 +6,7 @@ reviews worked concrete cases through it by hand (headroom, range, stability
 and start-up at the worst corner, budgets and the run time of the benches).
 The third came from the runs of the first transistor netlist and of a trial
 copy, and named R10 to R18. A fourth came from the drawn core and named R19
-to R25, R29 and R31 (R26 to R28 and R30 concern the IIP3 bias search, which
+to R25, R29 and R31, and a crossing run of it named R32 (R26 to R28 and R30 concern the IIP3 bias search, which
 is not built yet). This page keeps each finding with its failing
 case, severity, fix, and the bench, corner and figure that covers it. Figures
 of the first three reviews come from the whole sign-off run of revision 2 at
@@ -411,16 +411,16 @@ sweep that holds both band edges, which is the reference for each "before".
        between them, M1 beside M2, Cd3 under the stack, chosen on a trial
        extraction of the M2/M2c cell (layout/m2_cascode_trial.tcl). d 134 fF,
        s 54 fF, y 45 fF (runs/wiring).
-     - ``probe``, ``make wiring``; ``sparam`` S21 1.45 dB (ss_hot);
-       core_s21_2g 8.79 dB (ss_hot)
+     - ``probe``, ``make wiring``; ``sparam`` S21 1.75 dB (ss_hot);
+       core_s21_2g 8.93 dB (ss_hot)
      - open under s21, function_corners
    * - R20
      - function_corners and nf_mismatch, met on the schematic, went back to
        the pending list when the core was drawn.
      - serious
      - Both are run and printed at every landing. The redraw, the rebalance
-       and the new match moved them from 8.55 to 8.73 dB and from 6.08 to
-       5.62 dB, but neither is met.
+       and the input of revision 4 moved them from 8.55 to 8.89 dB and from
+       6.08 to 5.55 dB, but neither is met.
      - ``func`` and ``noise`` in ``signoff run``
      - open, recorded attempts in runs/attempts
    * - R21
@@ -430,17 +430,15 @@ sweep that holds both band edges, which is the reference for each "before".
      - M3 at 110 fingers and 4.4 mA, Rs3 62 ohm, Rd3 160 ohm, Cd3 four units.
        Full balance (Rd3 95 ohm, ratio 11.9) took IIP3 at ss_cold to
        -9.97 dBm (runs/attempts/aux-path-full-balance).
-     - ``probe``: gm2/gm3e 19.5 (tt); ``noise`` 5.38 dB (tt); ``iip3``
-       -8.69 dBm (ss_cold); m3_current_floor 77.1 %; power 26.85 mW
+     - ``probe``: gm2/gm3e 19.5 (tt); ``noise`` 5.27 dB (tt); ``iip3``
+       -8.79 dBm (ss_cold); m3_current_floor 76.7 %; power 26.87 mW
      - partly: the ratio stops at 18 to 20
    * - R22
      - Cin's plates put 127 fF on in and the ladder retuned for them cost NF.
      - moderate
-     - Cin kept at 15 units, because each unit fewer raises S11 at 0.6 GHz at
-       ss_hot by about 0.1 dB and it sits near -8 dB there
-       (runs/attempts/match-ladder-low-l1). RF 200 ohm with L1 1.80 nH and Cp
-       0.46 pF instead.
-     - ``sparam``: S11 -8.27 dB (ff_cold), -8.34 dB (ss_hot)
+     - Cin at 10 units (86 fF of plates on in), RF 200 ohm, L1 1.90 nH and
+       Cp 0.42 pF.
+     - ``sparam``: S11 -8.70 dB (ff_cold), -8.96 dB (ss_hot)
      - holds for S11; NF open
    * - R23
      - Magic extracts no isolated p-well, so the junctions of Mf, M3 and MB
@@ -448,7 +446,7 @@ sweep that holds both band edges, which is the reference for each "before".
      - minor
      - A ``tool:`` row in signoff/pending, and ``make well-junction`` on the
        schematic with the kit's isolbox devices put back.
-     - runs/well-junction: +0.16 dB of least S21 at tt, +0.10 dB at ss_hot
+     - runs/well-junction: +0.17 dB of least S21 at tt, +0.11 dB at ss_hot
      - noted
    * - R24
      - With both grounds on 0.5 nH downbonds K is near 1, and the 2 GHz gain
@@ -457,7 +455,7 @@ sweep that holds both band edges, which is the reference for each "before".
      - Rows of our own on the packaged S21 at 2 GHz (at least 6.5 dB) and S11
        (at most -8 dB), and the README states the downbonds the IP needs (0.3
        nH each). With 0.5 nH K falls to 0.89 at ss_cold.
-     - ``package``: package_s21_2g 6.56 dB, package_s11 -8.08 dB (ss_hot)
+     - ``package``: package_s21_2g 6.67 dB, package_s11 -8.52 dB (ss_hot)
      - holds
    * - R25
      - The outer trim codes were not stated.
@@ -485,4 +483,12 @@ sweep that holds both band edges, which is the reference for each "before".
        because ``meas`` leaves out a point that lies on its start
        (doc/failures/sweep-band-edges.rst).
      - ``sparam`` and ``package`` at every corner
+     - holds
+   * - R32
+     - S11 -7.95 dB at ff MOS, wcs passives, 1.08 V, 125 C, a crossing never
+       run.
+     - minor
+     - Cfb's plates moved from fb to f, Cin 10 units, ladder retuned
+       (doc/failures/input-match-hot-low-wcs.rst).
+     - signoff/lna_crossing.toml: -8.52 dB
      - holds

@@ -139,9 +139,9 @@ proc net_label {net layer x y} {
 }
 
 # sizes that the schematic may change
-# Cin is filled slot by slot down the left column and then the next one.
+# Cin is filled slot by slot up the left column, then down the middle one from row 4.
 # M3 is split over two equal rows in one well, so its count must be even.
-set cin_units 15
+set cin_units 10
 set m3_fingers 110
 set rs3_width 10
 set rs3_length 2.117
@@ -189,15 +189,19 @@ proc input_stage_rails {} {
 proc input_stage_top_net {bottom} {
     switch -- $bottom {
         vss { return vbf_fb }
-        "" { return "" }
-        default { return x }
+        f { return fb }
+        in { return x }
+        default { return "" }
     }
 }
 
 # capacitor columns
-# Cin sits on the left edge next to the in pin, and Cfb fills the top of the
-# next two columns so that its fb plates face RF. The vb_fb filter caps (CFFB)
-# take the rest, near the vss rail. Rows are on a 32 um pitch.
+# Cin sits on the left edge next to the in pin, and its last units fill the
+# middle column from row 4 down. The x line leaves row 4 through the empty slot
+# of the right column. Cfb is the block of rows 5 to 8 in the two right columns, with
+# its f plates facing Mf and its fb plates facing RF. The vb_fb filter caps
+# (CFFB) sit at the bottom of the right column, near the vss rail. Rows are
+# on a 32 um pitch.
 proc input_stage_caps {} {
     set cap [make_device cap_cmim w 30 l 30]
     for {set column 0} {$column < 3} {incr column} {
@@ -208,19 +212,20 @@ proc input_stage_caps {} {
     set nets {}
     set slots {}
     for {set row 0} {$row < 9} {incr row} { lappend slots [list 0 $row] }
-    for {set row 0} {$row < 6} {incr row} { lappend slots [list 1 $row] }
+    for {set row 4} {$row >= 0} {incr row -1} { lappend slots [list 1 $row] }
     if {$::cin_units > [llength $slots]} { error "Cin has [llength $slots] slots" }
     for {set n 0} {$n < $::cin_units} {incr n} {
         lappend nets [list {*}[lindex $slots $n] CIN[expr {$n + 1}] in]
     }
-    for {set row 6} {$row < 9} {incr row} {
-        lappend nets [list 1 $row CFB[expr {$row - 5}] fb]
+    set unit 1
+    foreach column {1 2} {
+        for {set row 5} {$row < 9} {incr row} {
+            lappend nets [list $column $row CFB$unit f]
+            incr unit
+        }
     }
     for {set row 0} {$row < 4} {incr row} {
         lappend nets [list 2 $row CFFB[expr {$row + 1}] vss]
-    }
-    for {set row 4} {$row < 9} {incr row} {
-        lappend nets [list 2 $row CFB[expr {$row}] fb]
     }
     foreach entry $nets {
         lassign $entry column row name bottom
@@ -356,15 +361,14 @@ proc input_stage_bias {} {
     return $pins
 }
 
-# Mf, Rsf, RF, Cy and RBF above the y crossing
-# Mf sits next to the Cfb column so that fb stays short, and Cy between Mf
+# Mf, Rsf, Cy and RBF above the y crossing
+# Mf sits next to the Cfb block so that f stays short, and Cy between Mf
 # and RBF so that gf does.
 proc input_stage_feedback {} {
     set mx 110.0
     set my 214.0
     lassign [input_stage_follower $mx $my] xr ys
     place_cell [make_device rppd w 4 l 4.222 bar 0 guard 0] XRSF 123.0 $my
-    place_cell [make_device rppd w 2 l 1.277 bar 0 guard 0] XRF 128.5 212.0
     strap metal3 0.6 $xr $ys 129.5 $ys
 
     # Rsf with f at the top and vss down to the bar
@@ -373,12 +377,10 @@ proc input_stage_feedback {} {
     lassign [input_stage_wide_head XRSF R2 4 1.8] x y
     paint_box metal4 [expr {$x - 1.5}] 194.0 [expr {$x - 0.3}] $y
 
-    # RF with f at the top and fb on Metal5 below Mf to the Cfb bottom plates
-    lassign [input_stage_wide_head XRF R1 3 0.9] x y
-    paint_box metal3 [expr {$x - 1.0}] [expr {$y - 0.2}] [expr {$x + 1.0}] [expr {$ys + 0.2}]
-    lassign [input_stage_wide_head XRF R2 5 0.9] x y
-    paint_box metal5 [expr {$x - 0.5}] 204.0 [expr {$x + 0.5}] $y
-    paint_box metal5 95.0 204.0 [expr {$x + 0.5}] 206.0
+    # f on Metal5 below Mf to the Cfb bottom plates
+    via_stack 3 5 128.5 205.0
+    paint_box metal3 128.0 205.0 129.0 [expr {$ys + 0.3}]
+    paint_box metal5 95.0 204.0 129.0 206.0
 
     # Cy with gf on the bottom plates and y on the top plates
     set cy [make_device cap_cmim w 20 l 20]
@@ -437,10 +439,20 @@ proc draw_input_stage {} {
     input_stage_rails
     input_stage_caps
 
-    # x spine between RB1 and the Cfb top plates
-    paint_box metal3 [expr {$spine - 1.0}] 175.55 [expr {$spine + 1.0}] 185.25
+    # x spine above RB1, on TopMetal1 through the empty slot of row 4 to the
+    # Cin top plates
+    paint_box metal3 [expr {$spine - 1.0}] 175.55 [expr {$spine + 1.0}] 187.3
     via_stack 3 6 $spine 180.4 1.2
-    paint_box metal6 93.0 178.5 [expr {$spine + 0.9}] 181.5
+    paint_box metal6 97.0 154.5 [expr {$spine + 0.9}] 181.5
+    paint_box metal6 60.0 154.5 [expr {$spine + 0.9}] 157.5
+
+    # RF on the spine, x at the bottom and fb on TopMetal1 to the Cfb top plates
+    place_cell [make_device rppd w 2 l 1.277 bar 0 guard 0] XRF $spine 188.0
+    input_stage_wide_head XRF R2 3 0.9
+    lassign [input_stage_wide_head XRF R1 5 0.9] x y
+    paint_box metal5 [expr {$x - 1.0}] [expr {$y - 0.2}] [expr {$x + 1.0}] [expr {$y + 3.4}]
+    paint_box via5 [expr {$x - 0.6}] [expr {$y + 1.0}] [expr {$x + 0.6}] [expr {$y + 2.2}]
+    paint_box metal6 93.0 [expr {$y + 0.5}] [expr {$x + 1.1}] [expr {$y + 2.7}]
 
     # vss plates from the rail, split in three because Metal4 wider than
     # 30 um needs slits, and the bar to Rsf

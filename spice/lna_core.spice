@@ -2,8 +2,10 @@
 
 .subckt lna_core in out vdd vss vss_buf vb_in vb_fb vb_aux vb_cas vb_buf
 
-* input coupling, 15 units (20.3 pF), holds S11 at 0.6 GHz
-* Bottom plates (MINUS) sit on the pad side to keep their parasitic off node x.
+* input coupling, 10 units (13.5 pF), holds S11 at 0.6 GHz on the hot, low supply
+* Each unit's bottom plate puts about 8 fF on in. With 15 units the worst S11
+* over the corners and crossings was 0.1 dB higher. Bottom plates (MINUS) on
+* the pad side.
 XCIN1 x in cap_cmim w=30u l=30u
 XCIN2 x in cap_cmim w=30u l=30u
 XCIN3 x in cap_cmim w=30u l=30u
@@ -14,11 +16,6 @@ XCIN7 x in cap_cmim w=30u l=30u
 XCIN8 x in cap_cmim w=30u l=30u
 XCIN9 x in cap_cmim w=30u l=30u
 XCIN10 x in cap_cmim w=30u l=30u
-XCIN11 x in cap_cmim w=30u l=30u
-XCIN12 x in cap_cmim w=30u l=30u
-XCIN13 x in cap_cmim w=30u l=30u
-XCIN14 x in cap_cmim w=30u l=30u
-XCIN15 x in cap_cmim w=30u l=30u
 
 * input device M1
 * 70 x 2 um. The vb_in replica runs at 45 uA a finger with 0.61 V across it;
@@ -29,7 +26,7 @@ XM1 y x vss vss sg13_lv_nmos w=140u l=0.13u ng=70
 * at ss_hot (runs/op)
 XRD vdd y vss rppd w=4u l=3.692u b=0
 * gate bias, 30 kohm
-* With Cin and Cfb (31 pF) on x it is also the vb_in line filter (0.92 us).
+* With Cin and Cfb (24 pF) on x it is also the vb_in line filter (0.73 us).
 XRB1 vb_in x vss rppd w=0.5u l=57.692u b=0
 
 * feedback follower Mf driving RF
@@ -52,18 +49,18 @@ XRSF f vss vss rppd w=4u l=4.222u b=0
 * At 244 ohm the drawn core's Rin at ss_hot left S11 at -7.7 dB near 2 GHz,
 * and no ladder held both that and 5 GHz at ff_cold under -8 dB. The lower Rin
 * costs about 0.3 dB of gain at every corner.
-XRF f fb vss rppd w=2u l=1.277u b=0
-* Cfb 8 units (10.8 pF)
-* Bottom plates on fb, whose substrate capacitance loads x only through Cfb
-* and RF, rather than at the input node itself.
-XCFB1 x fb cap_cmim w=30u l=30u
-XCFB2 x fb cap_cmim w=30u l=30u
-XCFB3 x fb cap_cmim w=30u l=30u
-XCFB4 x fb cap_cmim w=30u l=30u
-XCFB5 x fb cap_cmim w=30u l=30u
-XCFB6 x fb cap_cmim w=30u l=30u
-XCFB7 x fb cap_cmim w=30u l=30u
-XCFB8 x fb cap_cmim w=30u l=30u
+XRF x fb vss rppd w=2u l=1.277u b=0
+* Cfb 8 units (10.8 pF), between RF and the follower
+* Bottom plates (MINUS) on f. Cfb is a short at RF, so plates on the x side
+* of RF would load the input itself, and Mf drives f from about 80 ohm.
+XCFB1 fb f cap_cmim w=30u l=30u
+XCFB2 fb f cap_cmim w=30u l=30u
+XCFB3 fb f cap_cmim w=30u l=30u
+XCFB4 fb f cap_cmim w=30u l=30u
+XCFB5 fb f cap_cmim w=30u l=30u
+XCFB6 fb f cap_cmim w=30u l=30u
+XCFB7 fb f cap_cmim w=30u l=30u
+XCFB8 fb f cap_cmim w=30u l=30u
 
 * auxiliary common-source path into the summing node d
 * M2 shares the gate and density of M1: 185 fingers, 6.3 mA

@@ -12,7 +12,7 @@ namespace eval coregroups {
         mf     {class nmos gate gf source f}
         m3     {class nmos gate g3 source t3}
         mb     {class nmos gate gb source o}
-        rf     {class resistor ends {f fb}}
+        rf     {class resistor ends {x fb}}
         rd     {class resistor ends {vdd y}}
         rsf    {class resistor ends {f vss}}
         rs3    {class resistor ends {t3 vss}}

@@ -10,6 +10,7 @@ pair of L1 and Cp held both under -8 dB. The best pair (L1 1.85 nH, Cp
 -7.67 dB.
 
 RF went to 200 ohm, which lowers Rin at every corner, and L1 to 1.80 nH. S11
-is now under -8 dB at every corner with about 0.3 dB to spare. The lower Rin
+was then under -8 dB at every corner with about 0.3 dB to spare. The lower Rin
 costs about 0.3 dB of gain at every corner, including the 2 GHz gain at ss_hot
-that already misses.
+that already misses. That ladder left 0.05 dB too little at a crossing that was
+not run, which doc/failures/input-match-hot-low-wcs.rst covers.

@@ -12,6 +12,6 @@ between them and d on two short Metal3 plates, M1 sits beside M2 in the same
 rows with dummies at the ends, and Cd3 lies under the stack. The pairing was
 chosen on a trial extraction of the M2/M2c cell alone
 (layout/m2_cascode_trial.tcl). d now carries 134 fF with Cd3's four plates
-(runs/wiring), and the least S21 at ss_hot is 1.45 dB (runs/signoff). The
+(runs/wiring), and the least S21 at ss_hot is 1.75 dB (runs/signoff). The
 balance of M1 and M2 is left to the mismatch rows, which no longer rely on
 interleaving.

@@ -20,7 +20,7 @@ X15 dec4 vss_buf cap_cmim w=30u l=30u
 X16 x in cap_cmim w=30u l=30u
 X17 dec2 vss cap_cmim w=30u l=30u
 X18 vbf_aux vss cap_cmim w=30u l=30u
-X19 fb x cap_cmim w=30u l=30u
+X19 fb f cap_cmim w=30u l=30u
 X20 x in cap_cmim w=30u l=30u
 X21 dec1 vss cap_cmim w=30u l=30u
 X22 vdd gb o o sg13_lv_nmos w=140u l=0.13u ng=70
@@ -35,7 +35,7 @@ X30 vbf_buf vss cap_cmim w=30u l=30u
 X31 dec1 vss cap_cmim w=30u l=30u
 X32 o out cap_cmim w=30u l=30u
 X33 t3 t3c vss rppd w=4u l=3.583u b=0
-X34 fb x cap_cmim w=30u l=30u
+X34 fb f cap_cmim w=30u l=30u
 X35 t3c d cap_cmim w=30u l=30u
 X36 vbf_fb gf vss rppd w=0.5u l=192.308u b=0
 X37 dec3 vss cap_cmim w=30u l=30u
@@ -50,7 +50,7 @@ X45 x in cap_cmim w=30u l=30u
 X46 gb s cap_cmim w=30u l=30u
 X47 x in cap_cmim w=30u l=30u
 X48 vbf_cas vss cap_cmim w=30u l=30u
-X49 fb x cap_cmim w=30u l=30u
+X49 fb f cap_cmim w=30u l=30u
 X50 vbf_fb vss cap_cmim w=30u l=30u
 X51 dec3 vss cap_cmim w=30u l=30u
 X52 o out cap_cmim w=30u l=30u
@@ -66,7 +66,7 @@ X61 t3 vdd vss isolbox l=15.5u w=9.9u
 X62 dec1 vss cap_cmim w=30u l=30u
 X63 o out cap_cmim w=30u l=30u
 X64 vb_buf vbf_buf vss rppd w=0.5u l=288.462u b=0
-X65 fb x cap_cmim w=30u l=30u
+X65 fb f cap_cmim w=30u l=30u
 X66 dec4 vss_buf cap_cmim w=30u l=30u
 X67 dec3 vss cap_cmim w=30u l=30u
 X68 vbf_buf gb vss rppd w=0.5u l=96.154u b=0
@@ -75,7 +75,7 @@ X70 t3 vss vss rppd w=4u l=1.831u b=0
 X71 dec2 vss cap_cmim w=30u l=30u
 X72 o out cap_cmim w=30u l=30u
 X73 o out cap_cmim w=30u l=30u
-X74 fb x cap_cmim w=30u l=30u
+X74 fb f cap_cmim w=30u l=30u
 X75 dec1 vss cap_cmim w=30u l=30u
 X76 dec2 vss cap_cmim w=30u l=30u
 X77 dec3 vss cap_cmim w=30u l=30u
@@ -108,7 +108,7 @@ X103 dec2 vss cap_cmim w=30u l=30u
 X104 dec3 vss cap_cmim w=30u l=30u
 X105 dec2 vss cap_cmim w=30u l=30u
 X106 vbf_aux vss cap_cmim w=30u l=30u
-X107 fb x cap_cmim w=30u l=30u
+X107 fb f cap_cmim w=30u l=30u
 X108 y x vss vss sg13_lv_nmos w=140u l=0.13u ng=70
 X109 vbf_fb vss cap_cmim w=30u l=30u
 X110 dec2 vss cap_cmim w=30u l=30u
@@ -116,19 +116,19 @@ X111 dec3 vss cap_cmim w=30u l=30u
 X112 gb s cap_cmim w=30u l=30u
 X113 o out cap_cmim w=30u l=30u
 X114 dec3 vss cap_cmim w=30u l=30u
-X115 fb x cap_cmim w=30u l=30u
+X115 fb f cap_cmim w=30u l=30u
 X116 x in cap_cmim w=30u l=30u
 X117 o vdd vss isolbox l=15.5u w=24.9u
 X118 gb s cap_cmim w=30u l=30u
 X119 x in cap_cmim w=30u l=30u
 X120 x in cap_cmim w=30u l=30u
-X121 fb x cap_cmim w=30u l=30u
+X121 fb f cap_cmim w=30u l=30u
 X122 o out cap_cmim w=30u l=30u
 X123 dec2 vss cap_cmim w=30u l=30u
 X124 x in cap_cmim w=30u l=30u
 X125 vbf_fb vss cap_cmim w=30u l=30u
 X126 t3c d cap_cmim w=30u l=30u
-X127 f fb vss rppd w=2u l=1.615u b=0
+X127 x fb vss rppd w=2u l=1.615u b=0
 X128 vdd gf f f sg13_lv_nmos w=44u l=0.13u ng=22
 X129 x in cap_cmim w=30u l=30u
 X130 dec1 vss cap_cmim w=30u l=30u

@@ -1,4 +1,4 @@
-* lna_core of revision 2 with its schematic instance names
+* lna_core of revision 2 with RF on x and Cfb on the follower side, as drawn now, and its schematic instance names
 
 .subckt lna_core in out vdd vss vss_buf vb_in vb_fb vb_aux vb_cas vb_buf
 XCIN1 x in cap_cmim w=30u l=30u
@@ -25,15 +25,15 @@ XCY1 gf y cap_cmim w=20u l=20u
 XCY2 gf y cap_cmim w=20u l=20u
 XRBF vbf_fb gf vss rppd w=0.5u l=192.308u b=0
 XRSF f vss vss rppd w=4u l=4.222u b=0
-XRF f fb vss rppd w=2u l=1.615u b=0
-XCFB1 fb x cap_cmim w=30u l=30u
-XCFB2 fb x cap_cmim w=30u l=30u
-XCFB3 fb x cap_cmim w=30u l=30u
-XCFB4 fb x cap_cmim w=30u l=30u
-XCFB5 fb x cap_cmim w=30u l=30u
-XCFB6 fb x cap_cmim w=30u l=30u
-XCFB7 fb x cap_cmim w=30u l=30u
-XCFB8 fb x cap_cmim w=30u l=30u
+XRF x fb vss rppd w=2u l=1.615u b=0
+XCFB1 fb f cap_cmim w=30u l=30u
+XCFB2 fb f cap_cmim w=30u l=30u
+XCFB3 fb f cap_cmim w=30u l=30u
+XCFB4 fb f cap_cmim w=30u l=30u
+XCFB5 fb f cap_cmim w=30u l=30u
+XCFB6 fb f cap_cmim w=30u l=30u
+XCFB7 fb f cap_cmim w=30u l=30u
+XCFB8 fb f cap_cmim w=30u l=30u
 XM2 d x vss vss sg13_lv_nmos w=280u l=0.13u ng=140
 XM2C s vbf_cas d vss sg13_lv_nmos w=160u l=0.13u ng=80
 XM3 vdd g3 t3 t3 sg13_lv_nmos w=100u l=0.13u ng=50

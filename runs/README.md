@@ -12,10 +12,10 @@ The files below are written by `make record`, `make crossings`, `make record-cur
 | `schematic/` | `make record-schematic`: sparam, noise, iip3, psrr and func with `signoff sim ... --schematic --samples 0` | the main figures on the schematic core at every corner, beside runs/signoff |
 | `well-junction/` | `make well-junction`: sparam at tt and ss_hot with `--schematic`, on the schematic as it is and on a copy with the kit's isolbox devices put back (its README) | what the isolated p-well junctions are worth on the schematic |
 | `nfcheck/` | the `nfcheck` bench at tt and ss_hot | NF at 2 GHz from .noise and from the closed form, with each device group's share of F - 1 |
-| `crossings/` | `make crossings` on `crossings/crossings.toml`, which adds the crossing corners to `signoff/lna.toml` | sparam, bias, iip3 and func at ff_hot_low, ss_bcs_hot, ss_bcs_cold and ff_wcs_cold, with every row met or missed there |
+| `crossings/` | `make crossings` on `crossings/crossings.toml`, which adds the crossing corners to `signoff/lna.toml` | sparam, bias, iip3 and func at ff_hot_low, ss_bcs_hot, ss_bcs_cold, ff_wcs_cold and ff_wcs_hot_low, with every row met or missed there (iip3 and func at ff_wcs_cold stop on an ngspice warning, see signoff/pending) |
 | `model/` | `make record`, from the `model` bench of the same whole run | each corner's fitted model card (`CORNER.mod`) and the transistor and model curves it was fitted and checked on |
 | `model-fault/` | `signoff sim` of `sparam` and `model` by hand on a copy with `tests/faults/pad_shunt_on_core_side.patch` applied (its README) | what the planted pad-shunt fault does to the transistors and to the fitted model |
 | `curves/` | `make record-curves`, the `s2p` bench of `benches/sweeps.toml` (its README) | S21, S11, S22 and NF from 0.1 to 10 GHz at every corner, for the datasheet's plots |
 | `iip3-sweep/` | `make iip3-sweep`: the `model` bench, `tools/iip3sweep.tcl` and the `iip3_points` bench of `benches/sweeps.toml` (its README) | the model's IIP3 from 0.6 to 6 GHz at every corner, and the transistors at 1, 2 and 4 GHz at tt and ss_cold |
 | `trim/` | `make record-trim`, the `trimcodes` bench of `benches/trim.toml` | Iref, S21, S11, NF, IIP3 and power at each trim code and corner |
-| `attempts/` | `signoff sim` or `signoff run` with `make crossings` (`bias-legs-tracking`, `replica-at-m2-drain`, `follower-legs-saturated`), or `signoff run` on the first netlist (`mb-low-density`, whose patch is against that netlist), or `signoff sim` after `make layout` on a copy (`layout-first-drawing`, against layout/lna_core.tcl, and `match-schematic-ladder`), on a copy with the attempt's patch applied (`patch -p1`) | design attempts that were not adopted, each a patch and a table of its figures at every corner; each table names the runs it comes from |
+| `attempts/` | `signoff sim` or `signoff run` with `make crossings` (`bias-legs-tracking`, `replica-at-m2-drain`, `follower-legs-saturated`), or `signoff run` on the first netlist (`mb-low-density`, whose patch is against that netlist), or `signoff sim` after `make layout` on a copy (`layout-first-drawing`, against layout/lna_core.tcl, and `match-schematic-ladder`), or `signoff sim` at the corners and crossings after `make layout` on a worktree of commit 42d6ab1 (`match-ladder-wcs-crossing`, `input-rf-185`, `cin-ten-units-ladder`, whose patches are against that commit), on a copy with the attempt's patch applied (`patch -p1`) | design attempts that were not adopted, each a patch and a table of its figures at every corner; each table names the runs it comes from |

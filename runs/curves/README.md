@@ -6,11 +6,11 @@ Each file holds S21, S11 and S22 in dB from ngspice's `sp` with 50 ohm ports, an
 
 | Corner | S21 at 2 GHz | Least S21, 0.6 to 5 GHz | Greatest S11, 0.6 to 5 GHz | Greatest S22, 0.6 to 5 GHz | NF at 2 GHz | Greatest NF, 1 to 5 GHz |
 |---|---|---|---|---|---|---|
-| tt | 10.15 dB | 2.96 dB (5 GHz) | -9.18 dB (5 GHz) | -3.22 dB | 3.83 dB | 5.38 dB (5 GHz) |
-| ss_cold | 11.41 dB | 4.07 dB (5 GHz) | -9.87 dB (2.75 GHz) | -3.41 dB | 3.03 dB | 4.26 dB (5 GHz) |
-| ss_hot | 8.79 dB | 1.45 dB (5 GHz) | -8.34 dB (2.45 GHz) | -3.78 dB | 4.87 dB | 6.79 dB (5 GHz) |
-| ff_cold | 10.34 dB | 3.31 dB (5 GHz) | -8.27 dB (5 GHz) | -2.85 dB | 3.23 dB | 4.60 dB (5 GHz) |
+| tt | 10.25 dB | 3.23 dB (5 GHz) | -9.77 dB (5 GHz) | -3.22 dB | 3.83 dB | 5.27 dB (5 GHz) |
+| ss_cold | 11.52 dB | 4.33 dB (5 GHz) | -10.51 dB (5 GHz) | -3.41 dB | 3.02 dB | 4.16 dB (5 GHz) |
+| ss_hot | 8.93 dB | 1.75 dB (5 GHz) | -8.96 dB (0.6 GHz) | -3.78 dB | 4.84 dB | 6.62 dB (5 GHz) |
+| ff_cold | 10.42 dB | 3.56 dB (5 GHz) | -8.70 dB (5 GHz) | -2.85 dB | 3.24 dB | 4.52 dB (5 GHz) |
 
-Gain peaks near 0.7 GHz (12.1 dB at tt) and falls toward 5 GHz, where the poles of nodes y and s of the drawn core sit. NF rises with frequency as the gain falls.
+Gain peaks near 0.75 GHz (12.0 dB at tt) and falls toward 5 GHz, where the poles of nodes y and s of the drawn core sit. NF rises with frequency as the gain falls.
 
 These curves and the `sparam` bench of `runs/signoff` both hold 5 GHz as a point, and agree there.

@@ -6,22 +6,22 @@ The transistors are run at 1, 2 and 4 GHz by the `iip3_points` bench of `benches
 
 | Corner | Model, least | Model, greatest | Model at 2 GHz |
 |---|---|---|---|
-| tt | -7.47 dBm (0.8 GHz) | -4.54 dBm (6.0 GHz) | -7.23 dBm |
-| ss_cold | -9.02 dBm (0.6 GHz) | -6.47 dBm (6.0 GHz) | -8.79 dBm |
-| ss_hot | -7.42 dBm (0.6 GHz) | -4.14 dBm (6.0 GHz) | -7.03 dBm |
-| ff_cold | -7.62 dBm (0.8 GHz) | -4.78 dBm (6.0 GHz) | -7.45 dBm |
+| tt | -7.40 dBm (1.0 GHz) | -4.96 dBm (6.0 GHz) | -7.30 dBm |
+| ss_cold | -8.98 dBm (1.0 GHz) | -6.93 dBm (6.0 GHz) | -8.89 dBm |
+| ss_hot | -7.38 dBm (0.8 GHz) | -4.64 dBm (6.0 GHz) | -7.17 dBm |
+| ff_cold | -7.54 dBm (1.2 GHz) | -5.14 dBm (6.0 GHz) | -7.48 dBm |
 
 | Corner | Frequency | Transistors | Model | Model less transistors |
 |---|---|---|---|---|
-| tt | 1 GHz | -7.76 dBm | -7.45 dBm | +0.31 dB |
-| tt | 2 GHz | -6.83 dBm | -7.23 dBm | -0.39 dB |
-| tt | 4 GHz | -4.60 dBm | -6.64 dBm | -2.04 dB |
-| ss_cold | 1 GHz | -9.86 dBm | -9.00 dBm | +0.86 dB |
-| ss_cold | 2 GHz | -8.60 dBm | -8.79 dBm | -0.19 dB |
-| ss_cold | 4 GHz | -5.95 dBm | -8.42 dBm | -2.47 dB |
+| tt | 1 GHz | -7.72 dBm | -7.40 dBm | +0.32 dB |
+| tt | 2 GHz | -6.89 dBm | -7.30 dBm | -0.41 dB |
+| tt | 4 GHz | -4.84 dBm | -6.91 dBm | -2.07 dB |
+| ss_cold | 1 GHz | -9.87 dBm | -8.98 dBm | +0.88 dB |
+| ss_cold | 2 GHz | -8.70 dBm | -8.89 dBm | -0.20 dB |
+| ss_cold | 4 GHz | -6.20 dBm | -8.70 dBm | -2.50 dB |
 
-IIP3 rises with frequency in both, because less of the source voltage reaches the input device as the input ladder rolls off. The transistors rise faster (3.2 dB from 1 to 4 GHz at tt against 0.8 dB for the model). The model puts all of its nonlinearity at node x, and we read the difference as distortion of the later stages that falls as their own poles cut the swing, which these runs do not separate. So the model reads up to 0.9 dB high at 1 GHz and 2.0 to 2.5 dB low at 4 GHz. Its sweep is good near 2 GHz, where it was fitted, and pessimistic above.
+IIP3 rises with frequency in both, because less of the source voltage reaches the input device as the input ladder rolls off. The transistors rise faster (2.9 dB from 1 to 4 GHz at tt against 0.5 dB for the model). The model puts all of its nonlinearity at node x, and we read the difference as distortion of the later stages that falls as their own poles cut the swing, which these runs do not separate. So the model reads up to 0.9 dB high at 1 GHz and 2.0 to 2.5 dB low at 4 GHz. Its sweep is good near 2 GHz, where it was fitted, and pessimistic above.
 
-Note that the transistors' IIP3 at 2 GHz depends on the tone spacing. With tones 10 MHz apart it is -6.83 dBm at tt against -7.15 dBm with the 2.0 and 2.1 GHz tones of the `iip3` row, and the model, which has no memory at the difference frequency, follows the latter.
+Note that the transistors' IIP3 at 2 GHz depends on the tone spacing. With tones 10 MHz apart it is -6.89 dBm at tt against -7.23 dBm with the 2.0 and 2.1 GHz tones of the `iip3` row, and the model, which has no memory at the difference frequency, follows the latter.
 
-The whole target took 30 minutes, sharing the machine with other runs: about 1.5 minutes a corner for the model bench, under a minute for each sweep of 28 points and about 10 minutes for each transistor bench.
+The whole target took 33 minutes, sharing the machine with other runs: about 2 minutes a corner for the model bench, under a minute for each sweep of 28 points and about 13 minutes for each transistor bench.
