@@ -1,6 +1,6 @@
 # kazwideband-lna
 
-A wideband noise-cancelling low-noise amplifier for GNSS and cellular receivers on IHP SG13G2. It covers 0.6 to 5 GHz from one 1.2 V supply (1.08 to 1.32 V, -40 to 125 C) with a 50 ohm input and output. The input is a resistive-feedback common-source stage whose feedback resistor is driven by a source follower on the main drain, so a larger feedback resistor still matches 50 ohm. An auxiliary path senses the input with a common-source device and the main drain with a second follower, and sums them at one node where the input device's noise cancels. A source follower drives the output, and a constant-gm reference with start-up and a two-bit trim biases every gate through RC-filtered lines. Everything is sg13_lv MOS, rppd, rsil and cap_cmim, in hand-written SPICE.
+A wideband noise-cancelling low-noise amplifier for GNSS and cellular receivers on IHP SG13G2. It covers 0.6 to 5 GHz from one 1.2 V supply (1.08 to 1.32 V, -40 to 125 C) with a 50 ohm input, driving a 50 ohm load. The input is a resistive-feedback common-source stage whose feedback resistor is driven by a source follower on the main drain, so a larger feedback resistor still matches 50 ohm. An auxiliary path senses the input with a common-source device and the main drain with a second follower, and sums them at one node where the input device's noise cancels. A source follower drives the output, and a constant-gm reference with start-up and a two-bit trim biases every gate through RC-filtered lines. Everything is sg13_lv MOS, rppd, rsil and cap_cmim, in hand-written SPICE.
 
 This is revision 4 of the drawn core: the summing stage drawn as one compact stack, the auxiliary path rebalanced (M3 at 4.4 mA), and an input whose feedback capacitor Cfb sits on the follower's side of RF, with Cin at 10 units and the ladder tuned for both band edges. Every row is simulated on the core as Magic extracts it from the layout, with lna_bias and lna_match as schematics, at tt, ss_cold, ss_hot and ff_cold, and every in-band figure is taken on a sweep that holds 0.6 and 5 GHz as points. S11 is also held in CI at ff MOS with wcs passives, 1.08 V and 125 C (`signoff/lna_crossing.toml`), the crossing of the ranges where the input resistance is highest. The drawn core meets S11, IIP3, supply rejection, power, stability bare and in a package, start-up and the function of the whole circuit at tt. S21 at the band edge, NF, both mismatch rows and the 2 GHz gain at ss_hot miss, as does the branch-share row of the bias. Each miss is listed below and in `signoff/pending`, with the recorded attempts in `runs/attempts/`. A Verilog-A model, fitted to the drawn core at every corner, agrees with the transistors within 0.099 dB in S21 at 2 GHz, and a datasheet collects the figures.
 

@@ -2,7 +2,7 @@
 
 The kazwideband LNA is the first stage of an automotive multi-standard GNSS and cellular receiver on IHP SG13G2. It takes the antenna signal from 0.6 to 5 GHz at 50 ohm and drives a 50 ohm mixer or filter input, from one 1.2 V supply that it shares with the digital baseband. The input is a resistive-feedback common-source stage whose feedback resistor is driven by a source follower on its drain, so a larger feedback resistor still matches 50 ohm. An auxiliary path senses the input and the main drain and sums both at one node, where the noise of the input device cancels. A source follower drives the output, and a constant-gm reference with start-up and a two-bit trim biases every stage.
 
-The IP is delivered as `lna_top` (`spice/lna_top.spice`), which holds the gate inductor and pad shunt (`lna_match`), the drawn RF core (`lna_core`) and the reference (`lna_bias`). The gate inductor L1 (1.90 nH, Q of 10) is a lumped model, because the kit has no inductor. It sits outside the drawn core, so the user must provide it, with a Q of 10 or better at 5 GHz.
+The IP is delivered as `lna_top` (`spice/lna_top.spice`), which holds the gate inductor and pad shunt (`lna_match`), the drawn RF core (`lna_core`) and the reference (`lna_bias`). The gate inductor L1 (1.90 nH) is a lumped model, because the kit has no inductor. It sits outside the drawn core, so the user must provide it with a Q of 10 at 5 GHz (5.97 ohm of series loss). That loss is part of the input match, so an inductor of higher Q detunes it, and at a Q of 20 S11 fails at ff_cold.
 
 Every figure below names the run that made it. We simulate lna_core as Magic extracts it from the drawing, with lna_bias and lna_match as schematics, and call that source "extracted core" here. Signoff's own table marks all of these rows "on the schematic", because two of the three blocks have no layout (the README explains it). Rows that only read the reference are marked "lna_bias schematic".
 
